@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := .venv
+VENV_PY := $(VENV)/bin/python
+PY ?= $(VENV_PY)
+SIGNOFF ?= signoff
+CONFIG := signoff/integrator.toml
+
+# pip and matplotlib must not need a HOME
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export MPLBACKEND := Agg
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all layouts test signoff venv clean
+
+all: layouts
+	$(SIGNOFF) run $(CONFIG)
+
+layouts: venv
+	$(PY) -m lualoopcells.build build
+
+test: venv
+	@status=0; $(VENV_PY) -m pytest -q tests || status=$$?; \
+	if [ $$status -eq 5 ]; then echo "make test: pytest collected no tests" >&2; fi; \
+	exit $$status
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# VIRTUAL ENVIRONMENT
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	test -x $(VENV_PY) || $(PYTHON) -m venv $(VENV)
+	$(VENV_PY) -m pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+clean:
+	rm -rf build *.egg-info .pytest_cache
+	find . -path ./$(VENV) -prune -o -name __pycache__ -type d -prune -exec rm -rf {} +

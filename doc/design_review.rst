@@ -1,0 +1,206 @@
+Design review
+=============
+
+The integrator is a single-ended active-RC stage around a two-stage Miller op-amp with an NMOS
+input pair. Only two of its cells exist so far: ``input_pair`` (M1 and M2, 40/2 um each, four
+fingers per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 1.5/2, M5 tail
+6/2 and M7 sink 14/2, interdigitated with dummies). There is no sizing code, model or bench yet, so
+a finding whose part is not built names the row of ``signoff/pending`` that holds it.
+
+Findings on the plan
+--------------------
+
+The first ten rows are the findings of "Design review of the integrator plan". Row 11 is ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or why none
+     - Test or run
+   * - 1
+     - In use R*C moves far more than across the locked corners. Process and the resistor's
+       -2.5e-3/K coefficient (which ngspice drops) put k = 1/(R*C) at 0.66 to 1.66 of nominal,
+       where a fixed loop's out-of-band gain reaches 1.8 to 2.6 and x3 leaves +/-UFS/2.
+     - high
+     - Model study over the hand-computed span, with a capacitor trim if the loop fails there.
+     - None yet. ``model:realisation``. Case 1 below adds a condition on that study.
+   * - 2
+     - The resistor body is behavioural and has no thermal noise in ngspice, so the noise bench
+       would leave out R, the largest term (8.8 uV at the slow corner).
+     - high
+     - The bench measures R at the operating point and adds 4kTR over the band.
+     - None yet. ``bench:noise``, with a lone resistor held against 4kTR.
+   * - 3
+     - The flicker budget was half the kit's. With NOIA 2.5e42 and EF 0.84 a 20 um2 pair gives
+       20 to 23 uV over the band and the total 23 to 26 uV against 30 uV.
+     - high
+     - Pair devices of 80 um2, mirror L of 3 um or more, flicker computed from the kit's
+       parameters.
+     - The built ``input_pair`` is 80 um2 per device. The flicker check waits on ``sizing:ota``
+       and ``bench:noise``.
+   * - 4
+     - The PMOS mirror's VSG is 1.05 to 1.25 V, so at the slow corner the pair keeps only 0.25 to
+       0.3 V of VDS, not 0.7 V.
+     - medium
+     - Headroom computed from the kit at every corner and held at 0.18 V or more.
+     - None yet. ``sizing:ota``. The pair study below reads 0.28 V at 3 uA.
+   * - 5
+     - The integrate-mode loop gain crosses 0 dB twice. A first-crossing measure from 1 Hz finds
+       the rising one and fails the UGF row for a measurement reason.
+     - medium
+     - The bench measures the falling crossing.
+     - None yet. ``bench:loop``, with a test on both crossings in both orders.
+   * - 6
+     - A second stage sized for a pole at 3 GBW puts M6 0.25 to 0.33 V off the mirror's VSG, 2 to
+       3 mV of systematic offset, and 3 or more of 40 samples then miss 5 mV with probability 0.2
+       to 0.8.
+     - high
+     - M6 at the mirror's current density. Systematic offset plus 2.3 sigma held within 5 mV at
+       the slow corner.
+     - The built ``input_pair`` is common-centroid with dummies. The offset check waits on
+       ``sizing:ota`` and ``bench:mismatch``.
+   * - 7
+     - With M6 matched, the second pole sits near 2 GBW and the phase margin rests on Rz. At the
+       slow corner Rz falls about 12% in silicon while 1/gm6 rises, and Rz = 1/gm6 gives 58 to
+       60 deg.
+     - medium
+     - Rz near 1.5/gm6, margin budgeted at the slow corner with the drift applied by hand, MOS
+       nulling resistor as the alternative.
+     - None yet. ``sizing:ota``, ``bench:loop``.
+   * - 8
+     - The SCR DAC's peak current (about 10*Vref/R) flows through C into the op-amp output. With
+       a reference near VDD/2 it exceeds the sink and M6 cuts off on every pulse.
+     - medium
+     - Vref = 0.4 V (UFS 0.8 V peak to peak). The sink must be at least twice the peak plus the
+       load current, 9.5 uA.
+     - The built ``current_mirror`` sinks about 14 uA (row 11). The check waits on
+       ``sizing:ota`` and ``bench:step``.
+   * - 9
+     - The stretch modulator row has no corner list, so every sign-off pass runs the
+       transistor-level modulator at three corners, and CI had no time for it.
+     - medium
+     - A 10 min budget line timed on 2 cores before it lands, the fewest conversions that
+       resolve 3 dB, and a short own command for the DAC polarity fault.
+     - None yet. ``stretch:modulator_sqnr_shortfall``, ``fault:dac_polarity``.
+   * - 10
+     - The DC gain at the slow corner falls to 60 dB if the next integrator's input and
+       feedforward resistors in parallel drop to about 150 kohm.
+     - low
+     - The model keeps that load at 300 kohm or more.
+     - None yet. ``model:realisation``, ``bench:loop``.
+   * - 11
+     - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
+       14 uA into the second stage, not the 10 uA the plan uses for the sink check.
+     - low
+     - None in the cells. They keep the plan's sizes, which leave the sink at 11.2 uA with ibias
+       20% low, above the 9.5 uA need. The mirror then draws 1.5 + 6 + 14 = 21.5 uA of the
+       30 uA row before the bias reference, and the sizing settles that budget.
+     - None yet. ``sizing:ota``.
+
+Second review
+-------------
+
+A second reading of the plan raised three cases without simulation. The parts they concern are
+not built yet, so each rule now stands in the reason of that part's pending row. Cases 1 and 2
+were checked by hand, because there is no model to run yet. Case 3 was checked with the pair study
+below, whose failing test is listed as a miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 36 10 18
+
+   * - No.
+     - Case
+     - What the short run showed
+     - Outcome
+     - Pending rows
+   * - 1
+     - The SCR DAC's charge is Cd*Vref and the input's is vin*Ts/R, equal only at nominal. At
+       1/(R*C) = 1.66 of nominal a -3 dBFS input acts as 1.18 of full scale and the loop
+       overloads. A span study that scales k, or a C trim, moves input and DAC together and
+       misses it.
+     - Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF, and 0.708 * 1.66 = 1.18. The numbers hold. With
+       Cd a MiM like C, the DAC step Cd*Vref/C is a capacitor ratio, so the input-to-DAC ratio
+       Ts/(R*Cd) spans the whole 0.66 to 1.66.
+     - not built yet
+     - ``model:realisation``
+   * - 2
+     - The extended-range correction needs the real integrator gains. The residue passes at
+       least integrators 2 and 3, so its scale moves as k squared, and with nominal k in the
+       filter the error at the top of the span is 1.8 times the residue. Ten bits need the
+       scale to about 0.1%.
+     - 0.66^2 = 0.44 and 1.66^2 = 2.76 (the case rounds it to 2.8). The error is 2.76 - 1 = 1.76
+       times the residue, and 2^-10 = 0.098%. The numbers hold. The square applies while Cd
+       tracks C of the first integrator.
+     - not built yet
+     - ``model:sqnr_versus_bits``
+   * - 3
+     - ibias has no tolerance in the pin table. With ibias 20% low the weak-inversion pair
+       loses gm, the loaded UGF at the slow corner falls from 3.8 MHz to about 3.0 MHz against
+       3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
+     - gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to 3.07 MHz, under the
+       limit. The sink half is wrong for the built mirror, which sinks 14 uA, and 11.2 uA with
+       ibias 20% low (row 11, ``test_sink_at_low_bias``).
+     - not built yet
+     - ``sizing:ota``,
+       ``miss:test_second_review.py::test_ugf_at_low_bias``
+
+Note that the UGF projection scales only gm1. With ibias low the second stage also runs 20% lower,
+which moves the second pole down, so the phase margin at low bias must be read from the loop bench
+(``bench:loop``).
+
+Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
+Continuous-Time Incremental Sigma-Delta ADCs With Extended Range" does in Section V-C, because
+the SCR DAC's step does not follow R. A trim that sets R*Cd = Ts on the first integrator restores
+the full scale, and a C trim does not. This was derived by hand and not simulated. Case 2 can also
+be met digitally with a cancellation filter fitted to the real loop (Section V-D of the same
+paper), which ``release2:fir_optimisation`` holds.
+
+Pair gm against ibias
+---------------------
+
+The deck ``doc/studies/pair_gm_bias.spice`` holds one pair device (nfet_01v8, W = 40 um, L = 2 um,
+four fingers) at the ``ss`` section of the combined library and 125 C. The gate is at vcm = 0.81 V,
+the drain at 0.55 V (VDD = 1.62 V less the mirror's 1.07 V VSG) and the body at vss. A current
+source from the source node to vss sets the drain current. It runs alone with ``ngspice -b`` once
+``PDK_ROOT`` and ``PDK`` are set, and ``tests/test_second_review.py`` runs it in the test suite. The UGF column is 3.8 MHz scaled by gm, and the sink column is
+14 uA scaled by ibias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ibias
+     - Pair current
+     - gm
+     - gm/Id
+     - VDS
+     - Projected UGF
+     - M7 sink
+   * - 1.2 uA
+     - 2.4 uA
+     - 43.8 uS
+     - 18.3 /V
+     - 0.268 V
+     - 3.07 MHz
+     - 11.2 uA
+   * - 1.5 uA
+     - 3.0 uA
+     - 54.2 uS
+     - 18.1 /V
+     - 0.278 V
+     - 3.80 MHz
+     - 14.0 uA
+   * - 1.8 uA
+     - 3.6 uA
+     - 64.4 uS
+     - 17.9 /V
+     - 0.286 V
+     - 4.51 MHz
+     - 16.8 uA
+
+The gm/Id of 18/V matches the plan's figure at 125 C. It falls only 2% over the range, so gm
+follows the current almost in proportion.

@@ -1,0 +1,67 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lualoopcells.primitives import current_mirror as mirror_module
+from lualoopcells.sizing.first_cells import CURRENT_MIRROR
+
+STUDY = Path(__file__).resolve().parents[1] / "doc" / "studies" / "pair_gm_bias.spice"
+UGF_MIN_HZ = 3.2e6            # unity_gain_frequency row
+SINK_NEED_A = 2 * 4e-6 + 1.5e-6   # twice the DAC peak plus the resistive load
+IBIAS_A = 1.5e-6
+IBIAS_LOW = 0.8               # ibias tolerance taken for the case: 20% low
+COLUMNS = ("index", "sweep", "current", "gm", "gm_over_id", "vds", "ugf", "sink")
+
+
+def parse_table(text):
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == len(COLUMNS) and words[0].isdigit():
+            rows.append(dict(zip(COLUMNS, map(float, words))))
+    if len(rows) != 3:
+        raise ValueError(f"expected 3 rows of the study's table, found {len(rows)}")
+    return rows
+
+
+@pytest.fixture(scope="module")
+def study():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=os.environ.get("PDK", "sky130A"))
+    done = subprocess.run(["ngspice", "-b", str(STUDY)], capture_output=True, text=True, timeout=300,
+                          env=environment, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return parse_table(done.stdout)
+
+
+def test_study_sweeps_the_bias(study):
+    assert [row["current"] for row in study] == pytest.approx([2.4e-6, 3.0e-6, 3.6e-6], rel=1e-3)
+    # gm/Id near the plan's 18/V at 125 C, so the pair is in weak inversion
+    assert all(17.0 < row["gm_over_id"] < 19.5 for row in study)
+
+
+def test_ugf_at_low_bias(study):
+    """Second review, case 3: the plan's 3.8 MHz slow-corner UGF scaled by the pair's gm at ibias 20% low."""
+    assert study[0]["ugf"] >= UGF_MIN_HZ
+
+
+def test_sink_at_low_bias():
+    devices = {device.name: device for device in mirror_module.devices(CURRENT_MIRROR)}
+    sink = IBIAS_LOW * IBIAS_A * devices["M7"].w / devices["M8"].w
+    assert sink >= SINK_NEED_A
+
+
+def test_table_parser_refuses_short_output():
+    with pytest.raises(ValueError):
+        parse_table("0\t2.4e-06\t2.4e-06\t4.38e-05\n")
+
+
+def test_table_parser_refuses_garbled_number():
+    line = "0 2.4e-06 2.4e-06 4.38e-05 18.2 0.268 3.07e+06 1.12e-05"
+    garbled = "\n".join([line, line.replace("4.38e-05", "4.38e-0x"), line])
+    with pytest.raises(ValueError):
+        parse_table(garbled)

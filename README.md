@@ -1,0 +1,74 @@
+# lualoopcells
+
+lualoopcells is a Python library of layout primitives on the SKY130 1.8 V devices. Its first
+product is the first integrator of a third-order continuous-time incremental sigma-delta ADC, a
+single-ended active-RC integrator built around a two-stage Miller op-amp with an NMOS input pair.
+The modulator is clocked at fs = 320 kHz for a 4 kHz signal band, and the supply runs from 1.62 V
+to 1.98 V.
+
+Python writes a Magic Tcl script for each cell, and Magic draws it in batch mode with the kit's
+device generators. One sizing record per cell feeds both the SPICE netlist and the layout, so the
+two views change together.
+
+## First cells
+
+| Cell | Content |
+|---|---|
+| input_pair | M1 and M2, the op-amp's NMOS input pair, 40/2 um each. Each device has four fingers, placed in a common-centroid ABBA row with a dummy at each end. |
+| current_mirror | The NMOS bias mirror. M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink. The devices are interdigitated with a dummy at each end. |
+
+| Cell | Pins | Sizes from lualoopcells/sizing/first_cells.py |
+|---|---|---|
+| input_pair | d1, d2, g1, g2, s, b | 40/2 um per device, 4 fingers of 10 um |
+| current_mirror | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 3, M5 12, M7 28 (1.5/2, 6/2, 14/2) |
+
+Each row of fingers has its S/D nets on metal2 tracks below it, its gates on metal2 tracks above
+it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. The build writes
+build/gds/CELL.gds and build/spice/CELL.spice for every cell. A record that the kit can't draw
+(a finger under 0.42 um, L under 0.15 um, an odd finger count in the pair, more than one odd unit
+count in the mirror, a finger too wide for the taps to reach, or a missing field) stops with an
+error before anything is written.
+
+## Getting started
+
+On a fresh machine with the tools below, two commands are needed:
+
+    make
+    make test
+
+`make` builds every layout and netlist and runs sign-off. `make test` installs what it needs and
+runs the test suite. Both create a virtual environment in .venv and install the project into it
+in editable mode, because the package reads its Jinja2 templates from templates/ in this
+repository.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| magic | drawing the cells, GDS and LEF, DRC |
+| netgen | LVS |
+| ngspice | benches |
+| klayout | DRC and the layout rule scripts |
+| signoff | the project's sign-off command |
+
+The project needs `signoff` and does not ship it. Only its last line `SIGNOFF PASS` means the
+design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
+signoff/pending.
+
+The Python packages are numpy, scipy, jinja2 and matplotlib, with pytest for the tests. These are
+exactly the packages that the design plan names, and none has been replaced.
+
+## Sign-off
+
+The specification, with its corners and every row, is locked and copied into signoff/. The
+configuration signoff/integrator.toml includes it and adds the cells, benches, faults and views.
+signoff/pending lists every open item, one row each.
+
+A test case that fails stays in the suite, and its miss is a `miss:` row in signoff/pending that
+names the case as `miss:FILE::TEST`, for example
+`miss:test_second_review.py::test_ugf_at_low_bias`. The test suite marks those cases as expected
+failures. The marking is strict, so a case that starts passing fails until its row is removed, and
+a row that names no existing case fails a run of the whole suite.
+
+CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test` and
+`signoff run signoff/integrator.toml`, and prints signoff/pending at the end.
