@@ -137,19 +137,15 @@ BAD_MIRRORS = {
 }
 
 
-@pytest.mark.parametrize("case", BAD_PAIRS)
-def test_bad_pair_record(case, tmp_path):
-    record, message = BAD_PAIRS[case]
-    with pytest.raises(RecordError, match=re.escape(message)):
-        input_pair(record, tmp_path)
-    assert list(tmp_path.iterdir()) == []
+BAD_RECORDS = {**{f"input_pair-{case}": (input_pair, *value) for case, value in BAD_PAIRS.items()},
+               **{f"current_mirror-{case}": (current_mirror, *value) for case, value in BAD_MIRRORS.items()}}
 
 
-@pytest.mark.parametrize("case", BAD_MIRRORS)
-def test_bad_mirror_record(case, tmp_path):
-    record, message = BAD_MIRRORS[case]
+@pytest.mark.parametrize("case", BAD_RECORDS)
+def test_bad_record(case, tmp_path):
+    primitive, record, message = BAD_RECORDS[case]
     with pytest.raises(RecordError, match=re.escape(message)):
-        current_mirror(record, tmp_path)
+        primitive(record, tmp_path)
     assert list(tmp_path.iterdir()) == []
 
 
