@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean
+.PHONY: all layouts test signoff venv clean check-model
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -37,3 +37,7 @@ $(VENV)/.installed: pyproject.toml
 clean:
 	rm -rf build *.egg-info .pytest_cache
 	find . -path ./$(VENV) -prune -o -name __pycache__ -type d -prune -exec rm -rf {} +
+
+# The model check needs the environment but must not reinstall it in a sign-off copy.
+check-model: | $(VENV)/.installed
+	$(VENV_PY) -m lualoopcells.model.check

@@ -27,7 +27,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        where a fixed loop's out-of-band gain reaches 1.8 to 2.6 and x3 leaves +/-UFS/2.
      - high
      - Model study over the hand-computed span, with a capacitor trim if the loop fails there.
-     - None yet. ``model:realisation``. Case 1 below adds a condition on that study.
+     - The model study of the span is not built yet (``model:sqnr_versus_cycles`` and the
+       span table of the model study). A first run of the model at k = 1.66 with every gain
+       scaled together already leaves x3 unbounded. Case 1 below adds a condition on the study.
    * - 2
      - The resistor body is behavioural and has no thermal noise in ngspice, so the noise bench
        would leave out R, the largest term (8.8 uV at the slow corner).
@@ -91,7 +93,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        feedforward resistors in parallel drop to about 150 kohm.
      - low
      - The model keeps that load at 300 kohm or more.
-     - None yet. ``model:realisation``, ``bench:loop``.
+     - None yet. ``bench:loop``, with the load from the model study.
    * - 11
      - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
        14 uA into the second stage, not the 10 uA the plan uses for the sink check.
@@ -104,10 +106,11 @@ The first ten rows are the findings of "Design review of the integrator plan". R
 Second review
 -------------
 
-A second reading of the plan raised three cases without simulation. The parts they concern are
-not built yet, so each rule now stands in the reason of that part's pending row. Cases 1 and 2
-were checked by hand, because there is no model to run yet. Case 3 was checked with the pair study
-below, whose failing test is listed as a miss.
+A second reading of the plan raised three cases without simulation. Cases 1 and 2 were run on
+the behavioural model (``make check-model`` builds and checks it) and case 3 on the pair study
+below. All three hold. Each failing run is kept as a test in ``tests/test_second_review.py`` and
+listed as a miss in ``signoff/pending``, whose reason carries the rule, until the part that fixes
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -123,21 +126,22 @@ below, whose failing test is listed as a miss.
        1/(R*C) = 1.66 of nominal a -3 dBFS input acts as 1.18 of full scale and the loop
        overloads. A span study that scales k, or a C trim, moves input and DAC together and
        misses it.
-     - Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF, and 0.708 * 1.66 = 1.18. The numbers hold. With
-       Cd a MiM like C, the DAC step Cd*Vref/C is a capacitor ratio, so the input-to-DAC ratio
-       Ts/(R*Cd) spans the whole 0.66 to 1.66.
-     - not built yet
-     - ``model:realisation``
+     - Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF, and 0.708 * 1.66 = 1.18. In the model, with the
+       input path and integrators at 1.66 of nominal and the DAC charge fixed, -3 dBFS inputs
+       drive x3 past 800 against a bound of 1.
+     - still open and listed
+     - ``miss:test_second_review.py::test_full_scale_follows_dac_charge``
    * - 2
      - The extended-range correction needs the real integrator gains. The residue passes at
        least integrators 2 and 3, so its scale moves as k squared, and with nominal k in the
        filter the error at the top of the span is 1.8 times the residue. Ten bits need the
        scale to about 0.1%.
-     - 0.66^2 = 0.44 and 1.66^2 = 2.76 (the case rounds it to 2.8). The error is 2.76 - 1 = 1.76
-       times the residue, and 2^-10 = 0.098%. The numbers hold. The square applies while Cd
-       tracks C of the first integrator.
-     - not built yet
-     - ``model:sqnr_versus_bits``
+     - 0.66^2 = 0.44 and 1.66^2 = 2.76 (the case rounds it to 2.8), and 2^-10 = 0.098%. In the
+       model at N = 25, with every gain at 0.66 of nominal, the 10-bit SQNR with the nominal
+       filter is 38.9 dB against 86.3 dB with the matched one and 97 dB at nominal.
+     - still open and listed
+     - ``model:sqnr_versus_bits``,
+       ``miss:test_second_review.py::test_extended_range_uses_measured_gain``
    * - 3
      - ibias has no tolerance in the pin table. With ibias 20% low the weak-inversion pair
        loses gm, the loaded UGF at the slow corner falls from 3.8 MHz to about 3.0 MHz against

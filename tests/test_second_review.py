@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lualoopcells.primitives import current_mirror as mirror_module
@@ -65,3 +66,42 @@ def test_table_parser_refuses_garbled_number():
     garbled = "\n".join([line, line.replace("4.38e-05", "4.38e-0x"), line])
     with pytest.raises(ValueError):
         parse_table(garbled)
+
+
+# MODEL CASES
+@pytest.fixture(scope="module")
+def loop():
+    from lualoopcells.model.design import design
+    return design()
+
+
+def test_full_scale_follows_dac_charge(loop):
+    """Second review, case 1: at 1/(R C) = 1.66 of nominal the input path and the integrators speed up,
+    while the SCR DAC's charge Cd*Vref does not follow R, so a -3 dBFS input must still leave x3 inside
+    +/-UFS/2."""
+    from dataclasses import replace
+
+    from lualoopcells.model.design import FULL_SCALE, MAX_INPUT_DBFS, amplitude
+    from lualoopcells.model.simulate import convert, held_sine
+
+    k = 1.66
+    spread = replace(loop.with_gain(k), a1=loop.a1 / k)
+    inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
+    assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() <= FULL_SCALE / 2
+
+
+def test_extended_range_uses_measured_gain(loop):
+    """Second review, case 2: with every integrator at 0.66 of nominal gain, a stable corner of the
+    span, the 10-bit extended-range SQNR with the filter the chip would use stays within one bit
+    (6 dB) of the nominal figure."""
+    from lualoopcells.model.check import sqnr_at
+    from lualoopcells.model.design import amplitude
+    from lualoopcells.model.filters import estimate
+    from lualoopcells.model.measures import sqnr_db
+    from lualoopcells.model.simulate import convert, held_sine
+
+    nominal = sqnr_at(loop, 25, 10, conversions=2000)
+    inputs = held_sine(amplitude(-6.0), 2000, 0.25)
+    slow = convert(loop.with_gain(0.66), inputs, 25)
+    on_chip = sqnr_db(estimate(loop, slow, 10), inputs, amplitude(-6.0))
+    assert on_chip >= nominal - 6.0

@@ -1,0 +1,195 @@
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from lualoopcells.model import check, design
+from lualoopcells.model.filters import (alpha_beta_gamma, cancellation_taps, er_gain, er_quantise, estimate,
+                                        output_gain)
+from lualoopcells.model.loop import pulse_response, realise
+from lualoopcells.model.measures import slope_db, sqnr_db, state_peaks, x3_peak
+from lualoopcells.model.ntf import ModelError, out_of_band_gain, synthesise_ntf
+from lualoopcells.model.simulate import convert, held_sine
+
+
+@pytest.fixture(scope="module")
+def loop():
+    return design.design()
+
+
+# NTF
+def test_ntf_has_zeros_at_dc_and_the_gain_asked():
+    zeros, poles = synthesise_ntf(3, 1.5)
+    assert np.allclose(zeros, 1.0)
+    assert np.all(np.abs(poles) < 1)
+    assert out_of_band_gain(zeros, poles) == pytest.approx(1.5, abs=1e-9)
+
+
+def test_ntf_gain_rises_with_the_bound():
+    assert out_of_band_gain(*synthesise_ntf(3, 2.0)) == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("poles", [[0.0, 0.5, -0.5], [-0.5, 0.5, 0.0]])
+def test_out_of_band_gain_is_the_peak_in_either_order(poles):
+    # |NTF(-1)| = 8 / (1 * 0.5 * 1.5) = 10.67, the largest on the circle
+    assert out_of_band_gain([1, 1, 1], poles) == pytest.approx(8 / 0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("obg", [1.0, 0.9, float("nan")])
+def test_out_of_band_gain_at_or_below_one_fails(obg):
+    with pytest.raises(ModelError, match="out-of-band gain"):
+        synthesise_ntf(3, obg)
+
+
+def test_out_of_band_gain_just_above_one_is_taken():
+    assert out_of_band_gain(*synthesise_ntf(3, 1.01)) == pytest.approx(1.01, abs=1e-9)
+
+
+def test_out_of_band_gain_refuses_garbled_ntf():
+    with pytest.raises(ModelError):
+        out_of_band_gain([], [0.5])
+    with pytest.raises(ModelError):
+        out_of_band_gain([1, 1, 1], [0.5, np.nan, 0.2])
+
+
+# REALISATION
+def test_loop_realises_the_ntf(loop):
+    zeros, poles = design.ntf()
+    assert check.realisation_deviation(loop, zeros, poles) < 1e-9
+
+
+def test_signs_follow_the_inverting_integrators(loop):
+    assert all(value < 0 for value in loop.c)
+    assert loop.d[0] < 0 < loop.d[1] and loop.d[2] < 0
+    assert loop.a1 == loop.b1
+
+
+@pytest.mark.parametrize("tau", [0.0, -0.1])
+def test_tau_at_or_below_zero_fails(tau):
+    zeros, poles = synthesise_ntf()
+    with pytest.raises(ModelError, match="tau"):
+        realise(zeros, poles, tau=tau)
+    with pytest.raises(ModelError, match="tau"):
+        alpha_beta_gamma(tau)
+
+
+def test_tau_just_above_zero_is_taken():
+    alpha, beta, gamma = alpha_beta_gamma(1e-3)
+    assert gamma == pytest.approx(1.0) and alpha == pytest.approx(0.125 - 0.0005, rel=1e-3)
+
+
+# FILTER
+@pytest.mark.parametrize("cycles", [25, 61])
+def test_closed_form_filter_equals_impulse_invariant(loop, cycles):
+    assert check.filter_deviation(loop, cycles) < check.FILTER_TOLERANCE
+
+
+def test_pulse_of_wrong_lifetime_fails_the_comparison(loop):
+    closed = cancellation_taps(loop, 25, 0)
+    direct = -pulse_response(replace(loop, tau=0.2), 25)[:, 2]
+    assert np.max(np.abs(direct / closed - 1)) > check.FILTER_TOLERANCE
+
+
+def test_gain_g_inverts_the_input_path(loop):
+    # a dc input integrated three times reaches b1 c1 c2 c3 N^3 / 6 at x3, so G kER times that is 1
+    cycles = 25
+    assert output_gain(loop, cycles, 0) * er_gain(0) * loop.b1 * np.prod(loop.c) * cycles**3 / 6 == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("cycles", [2, 0, 2.5])
+def test_cycles_below_three_fail(loop, cycles):
+    with pytest.raises(ModelError, match="3 or more"):
+        convert(loop, [0.1], cycles)
+    with pytest.raises(ModelError, match="3 or more"):
+        cancellation_taps(loop, cycles, 0)
+
+
+def test_three_cycles_are_taken(loop):
+    assert convert(loop, [0.1], 3).bits.shape == (1, 3)
+
+
+@pytest.mark.parametrize("bits", [-1, 1.5, True])
+def test_negative_or_garbled_bits_fail(bits):
+    with pytest.raises(ModelError, match="B_ER"):
+        er_quantise([0.1], bits)
+
+
+def test_er_gain_is_two_for_one_bit_only():
+    assert [er_gain(bits) for bits in (0, 1, 2, 10)] == [1.0, 2.0, 1.0, 1.0]
+
+
+def test_er_quantiser_levels():
+    assert er_quantise([0.3, -0.3], 1).tolist() == [0.5, -0.5]
+    assert er_quantise([0.3, -0.6, 0.99, 5.0], 2).tolist() == [0.25, -0.75, 0.75, 0.75]
+    assert er_quantise([0.3], 0).tolist() == [0.0]
+
+
+def test_estimate_recovers_a_dc_input(loop):
+    inputs = np.array([0.2, -0.35])
+    conversions = convert(loop, inputs, 61)
+    assert np.allclose(estimate(loop, conversions, 10), inputs, atol=1e-5)
+
+
+# MEASURES
+def test_sqnr_against_a_hand_value():
+    inputs = np.full(4, 0.5)
+    estimates = inputs + np.array([1e-3, -1e-3, 1e-3, -1e-3])
+    # (0.5^2 / 2) / 1e-6 = 125000, 50.97 dB
+    assert sqnr_db(estimates, inputs, 0.5) == pytest.approx(10 * np.log10(125000), abs=1e-9)
+
+
+@pytest.mark.parametrize("estimates, inputs", [
+    ([], []),
+    ([0.1, np.nan], [0.1, 0.2]),
+    ([0.1, 0.2, 0.3], [0.1, 0.2]),
+    (None, [0.1]),
+])
+def test_sqnr_refuses_missing_or_garbled_input(estimates, inputs):
+    with pytest.raises((ModelError, TypeError, ValueError)):
+        sqnr_db(estimates, inputs, 0.5)
+
+
+def test_sqnr_refuses_a_zero_amplitude():
+    with pytest.raises(ModelError):
+        sqnr_db([0.1, 0.2], [0.1, 0.21], 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.7), (-0.7, 0.2)])
+def test_x3_peak_takes_the_largest_magnitude_in_either_order(first, second):
+    states = np.zeros((2, 2, 3))
+    states[0, 1, 2], states[1, 0, 2] = first, second
+    assert x3_peak(states) == pytest.approx(0.7)
+
+
+def test_state_peaks_refuse_garbled_states():
+    with pytest.raises(ModelError):
+        state_peaks(np.zeros((2, 3)))
+    with pytest.raises(ModelError):
+        state_peaks(np.full((1, 2, 3), np.nan))
+
+
+def test_slope_over_a_sweep():
+    assert slope_db([50.0, 56.0, 62.5], 2) == pytest.approx(6.25)
+    with pytest.raises(ModelError):
+        slope_db([50.0], 1)
+
+
+# THE MODEL CHECK COMMAND
+def test_floor_verdict_just_either_side():
+    assert check.sqnr_verdict(check.SQNR_FLOOR_DB + 0.01)
+    assert not check.sqnr_verdict(check.SQNR_FLOOR_DB - 0.01)
+    assert not check.sqnr_verdict(float("nan"))
+
+
+def test_x3_stays_inside_half_full_scale(loop):
+    peak = design.worst_inputs(loop, design.amplitude(design.MAX_INPUT_DBFS), 61, points=2001, edge_points=1000)[2]
+    assert peak <= design.FULL_SCALE / 2
+
+
+def test_sqnr_near_the_paper_at_n25(loop):
+    assert check.sqnr_at(loop, 25, 0, conversions=2000) == pytest.approx(check.PAPER_SQNR_DB, abs=2.0)
+
+
+def test_held_sine_spreads_phases():
+    values = held_sine(1.0, 4)
+    assert values == pytest.approx([0.0, 1.0, 0.0, -1.0], abs=1e-12)

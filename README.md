@@ -29,6 +29,14 @@ build/gds/CELL.gds and build/spice/CELL.spice for every cell. A record that the 
 count in the mirror, a finger too wide for the taps to reach, or a missing field) stops with an
 error before anything is written.
 
+## Modulator model
+
+lualoopcells/model holds the behavioural model of the third-order single-bit CIFF+IFF modulator
+with its SCR feedback DAC: the NTF synthesis, the loop's coefficients, an exact simulation of
+every conversion from reset, the noise-cancellation filter and the extended-range quantiser. The
+coefficients, the first integrator's gain and the model's checks are in doc/model.md.
+`make check-model` runs those checks in a few seconds.
+
 ## Getting started
 
 On a fresh machine with the tools below, two commands are needed:
