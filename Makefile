@@ -10,7 +10,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLBACKEND := Agg
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean check-model
+.PHONY: all layouts test signoff venv clean check-model model-study
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -41,3 +41,8 @@ clean:
 # The model check needs the environment but must not reinstall it in a sign-off copy.
 check-model: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.check
+
+model-study: | $(VENV)/.installed
+	$(VENV_PY) -m lualoopcells.model.study
+	MPLBACKEND=Agg $(VENV_PY) -m lualoopcells.model.figures
+	$(VENV_PY) -m lualoopcells.model.benchmark

@@ -1,0 +1,88 @@
+"""Makes the model study's plots, doc/figures/*.png, with `python -m lualoopcells.model.figures`."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .design import FULL_SCALE, design, amplitude  # noqa: E402
+from .simulate import convert, held_sine  # noqa: E402
+from .study import BITS, CYCLES, CONVERSIONS, PHASES, SPAN, STUDY_DBFS, predicted_sqnr, span_table, sqnr_grid  # noqa: E402
+
+OUT = Path(__file__).resolve().parents[2] / "doc" / "figures"
+COMMAND = "python -m lualoopcells.model.figures"
+
+
+def stamp(figure):
+    figure.text(0.99, 0.01, f"made by {COMMAND}", ha="right", va="bottom", fontsize=7, color="gray")
+
+
+def sqnr_plot(loop, path):
+    grid = sqnr_grid(loop, phase=PHASES[0])
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    for row, count in enumerate(CYCLES):
+        line, = axes.plot(BITS, grid[row], marker="o", label=f"N = {count}")
+        axes.plot(BITS, [predicted_sqnr(loop, count, bits) for bits in BITS], linestyle=":", color=line.get_color())
+    axes.set_xlabel("B_ER (bits)")
+    axes.set_ylabel(f"SQNR at {STUDY_DBFS:g} dBFS (dB)")
+    axes.set_title(f"SQNR against N and B_ER, {CONVERSIONS} conversions (dotted: equations 41 and 42)", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    stamp(figure)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def x3_plot(loop, path):
+    inputs = held_sine(amplitude(STUDY_DBFS), CONVERSIONS, PHASES[0])
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    bins = np.linspace(-0.5, 0.5, 81)
+    for count in CYCLES:
+        x3 = convert(loop, inputs, count).x3_end / (FULL_SCALE / 2)
+        density, edges = np.histogram(x3, bins=bins, density=True)
+        axes.plot((edges[:-1] + edges[1:]) / 2, density, label=f"N = {count}")
+    axes.set_xlabel("x3(N) / (UFS/2)")
+    axes.set_ylabel("probability density")
+    axes.set_title(f"Distribution of x3(N) at {STUDY_DBFS:g} dBFS, {CONVERSIONS} conversions", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    stamp(figure)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def span_plot(loop, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    for label, follows in (("every path scaled by k", True), ("DAC charge fixed by Cd", False)):
+        rows = span_table(loop, SPAN, dac_follows=follows)
+        axes.semilogy([row.k for row in rows], [row.x3_peak for row in rows], marker="o", label=label)
+    axes.axhline(FULL_SCALE / 2, color="black", linestyle="--", linewidth=1, label="UFS/2")
+    axes.set_xlabel("integrator gain k, relative to nominal")
+    axes.set_ylabel("x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)")
+    axes.set_title("x3 over the R*C span", fontsize=9)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=8)
+    stamp(figure)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    loop = design()
+    sqnr_plot(loop, OUT / "sqnr_versus_cycles_and_bits.png")
+    x3_plot(loop, OUT / "x3_distribution.png")
+    span_plot(loop, OUT / "rc_span.png")
+    for path in sorted(OUT.glob("*.png")):
+        print(path.relative_to(OUT.parents[1]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

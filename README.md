@@ -35,7 +35,8 @@ lualoopcells/model holds the behavioural model of the third-order single-bit CIF
 with its SCR feedback DAC: the NTF synthesis, the loop's coefficients, an exact simulation of
 every conversion from reset, the noise-cancellation filter and the extended-range quantiser. The
 coefficients, the first integrator's gain and the model's checks are in doc/model.md.
-`make check-model` runs those checks in a few seconds.
+`make check-model` runs those checks in a few seconds, and `make model-study` prints the study's
+tables (SQNR against N and B_ER, the R*C span), redraws doc/figures and times the model.
 
 ## Getting started
 

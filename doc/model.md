@@ -59,6 +59,149 @@ extended-range ADC, a mid-rise quantiser of B_ER bits over +/-UFS/2, with kER = 
 1 otherwise. With B_ER = 0 the second term is left out. SQNR is taken from d(N) - U over a held
 sine at evenly spread phases.
 
+## Study
+
+`python -m lualoopcells.model.study` prints the tables below, and
+`python -m lualoopcells.model.figures` draws the plots in doc/figures. Both use a held sine at
+-6 dBFS over 16,000 evenly spread phases. A second run at another phase (0.6 of a step against
+0.25) moved no SQNR by more than 0.12 dB. The phases are fixed, so nothing here is random.
+
+### SQNR against N and B_ER
+
+The column eq. 41 is the paper's prediction for B_ER = 0 less the 6 dB backoff. Equation 42
+adds 6.02 dB per bit to it.
+
+| N | eq. 41 | B=0 | B=1 | B=2 | B=3 | B=4 | B=5 | B=6 | B=7 | B=8 | B=9 | B=10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 25 | 33.8 | 49.9 | 47.7 | 47.7 | 54.6 | 60.8 | 66.9 | 72.9 | 78.9 | 84.9 | 91.0 | 97.0 |
+| 31 | 39.4 | 55.5 | 53.3 | 53.3 | 60.3 | 66.5 | 72.5 | 78.5 | 84.5 | 90.6 | 96.6 | 102.6 |
+| 39 | 45.4 | 61.4 | 59.3 | 59.3 | 66.0 | 72.4 | 78.5 | 84.5 | 90.6 | 96.5 | 102.5 | 108.5 |
+| 48 | 50.8 | 67.0 | 64.6 | 64.6 | 71.6 | 77.9 | 83.9 | 89.9 | 96.0 | 102.0 | 108.0 | 114.0 |
+| 61 | 57.0 | 73.3 | 70.8 | 70.8 | 77.8 | 84.1 | 90.2 | 96.1 | 102.2 | 108.2 | 114.2 | 120.3 |
+
+Without extended range the SQNR rises by 5.62, 5.86, 5.66 and 6.21 dB over the four steps of N
+(mean 5.84 dB, against 20 log10 of the cube of each step's ratio, 5.6 to 6.2 dB). From 3 to 10
+bits it rises by 6.04 to 6.07 dB per bit at every N. Both trends of the paper's Fig. 6 hold.
+
+| N | 0 to 1 bit (dB) | 1 to 2 bits (dB) | 3 to 10 bits (dB/bit) |
+|---|---|---|---|
+| 25 | -2.24 | 0.00 | 6.06 |
+| 31 | -2.24 | 0.00 | 6.04 |
+| 39 | -2.12 | 0.00 | 6.07 |
+| 48 | -2.43 | 0.00 | 6.07 |
+| 61 | -2.46 | 0.00 | 6.07 |
+
+One and two bits do worse than the paper's 3 dB per bit. With one bit the SQNR falls by 2.1 to
+2.5 dB, and the second bit adds nothing. The states are scaled for the worst held input up to
+-3 dBFS, which drives x3 about 2.5 times further than a typical one, so at -6 dBFS x3(N) stays
+within +/-0.35 of UFS/2 (the distribution below). A one-bit extended-range ADC with kER = 2 then
+reconstructs x3 at +/-0.25, further from most samples than zero is, and two bits give the same
+levels over that range. The equation 41 prediction sits 16 dB below the simulation, twice the
+paper's 8 dB, for the same reason: it assumes x3(N) fills +/-UFS/2.
+
+![SQNR against N and B_ER](figures/sqnr_versus_cycles_and_bits.png)
+
+### Distribution of x3(N)
+
+![Distribution of x3(N)](figures/x3_distribution.png)
+
+As in the paper's Fig. 7, the distribution is not uniform but peaked at zero. It hardly changes
+with N.
+
+### R*C span
+
+R*C in use moves the integrator gain k from 0.66 to 1.66 of nominal (design review finding 1).
+The first table scales every path by its power of k and keeps the nominal filter. The x3 peak is
+the worst over held inputs up to -3 dBFS and 61 cycles, and the SQNR is at N = 25.
+
+| k | NTF out-of-band gain | largest pole | x3 peak (UFS/2 = 1) | x3 within UFS/2 | runs away | SQNR B=0 | SQNR B=10 |
+|---|---|---|---|---|---|---|---|
+| 0.66 | 1.29 | 0.883 | 0.415 | yes | no | 35.9 | 38.8 |
+| 0.75 | 1.34 | 0.867 | 0.4 | yes | no | 40.3 | 45.0 |
+| 0.85 | 1.40 | 0.848 | 0.389 | yes | no | 44.5 | 52.8 |
+| 1.00 | 1.50 | 0.820 | 0.9 | yes | no | 49.9 | 97.0 |
+| 1.15 | 1.61 | 0.791 | 2.14 | no | no | 53.6 | 59.2 |
+| 1.30 | 1.74 | 0.762 | 9.53 | no | no | 54.8 | 53.2 |
+| 1.45 | 1.89 | 0.732 | 46.7 | no | yes | 54.0 | 47.9 |
+| 1.66 | 2.14 | 0.689 | 310 | no | yes | 47.0 | 41.9 |
+
+In steps of 0.01, x3 stays within +/-UFS/2 from k = 0.66 to 1.06 only. The nominal design has
+almost no room upward, because the worst input near -3 dBFS already takes x3 to 0.9 of UFS/2.
+From k = 1.45 the states run away. This miss is listed (`test_x3_bounded_over_rc_span`). A
+capacitor trim in equal ratio steps needs 2 settings to bring 0.66 to 1.66 inside 0.66 to 1.06,
+with the second setting between 1.57 and 1.61 times C, which leaves almost no margin. We propose
+3 settings (C, 1.36 C and 1.85 C), chosen from a measured k. The SQNR with the nominal filter
+also falls away from k = 1, by 14 dB at 0.66 without extended range and far more with it, so the
+filter needs the chip's k as well (second review, case 2).
+
+The second table keeps the SCR DAC's charge Cd Vref fixed, as it is in the circuit, while R
+moves. The input path and the integrators scale by k and the DAC path does not (second review,
+case 1).
+
+| k | NTF out-of-band gain | largest pole | x3 peak (UFS/2 = 1) | x3 within UFS/2 | runs away | SQNR B=0 | SQNR B=10 |
+|---|---|---|---|---|---|---|---|
+| 0.66 | 1.51 | 0.861 | 0.498 | yes | no | 9.6 | 9.5 |
+| 0.75 | 1.51 | 0.839 | 0.488 | yes | no | 12.3 | 12.2 |
+| 0.85 | 1.51 | 0.822 | 0.433 | yes | no | 16.8 | 16.6 |
+| 1.00 | 1.50 | 0.820 | 0.9 | yes | no | 49.9 | 97.0 |
+| 1.15 | 1.70 | 0.835 | 10.1 | no | yes | 16.4 | 16.5 |
+| 1.30 | 2.07 | 0.856 | 84.3 | no | yes | 10.5 | 10.4 |
+| 1.45 | 2.62 | 0.879 | 145 | no | yes | 7.0 | 6.9 |
+| 1.66 | 3.95 | 0.913 | 843 | no | yes | 3.8 | 3.7 |
+
+Here the loop runs away from k = 1.15, and the SQNR is lost to the gain error between the input
+and the DAC at every k away from 1. A C trim moves input and DAC together and cannot cure this, so
+the integrator needs a trim of R or Cd, or a DAC charge that follows 1/R. This miss is listed
+(`test_full_scale_follows_dac_charge`).
+
+![x3 over the R*C span](figures/rc_span.png)
+
+### Component values
+
+`python -m lualoopcells.sizing.passives` prints the table below from the coefficients, with
+Vref = 0.4 V around vcm (UFS = 0.8 V peak to peak). Each integrator's R C is Ts over its |b c| or
+|c|. R1 stays at the plan's 1 Mohm, and R2 and R3 are 2 Mohm, because the loop shapes their noise
+and the larger value halves their capacitors. Resistor lengths come from the kit's own expression
+for res_xhigh_po_0p69 (2 kohm/sq on W - 0.056 um, plus two heads of 92 ohm), so 1 Mohm is 317 um.
+Capacitors are whole units of cap_mim_m3_1, 10 um by 10 um (206 fF each).
+
+| Component | Value | Kit realisation |
+|---|---|---|
+| R1, input of integrator 1 | 1.000 Mohm | res_xhigh_po_0p69, L = 317.000 um (999.997 kohm) |
+| C1 | 6.469 pF | 31 cap_mim_m3_1 of 10 x 10 um (6.387 pF) |
+| R2, input of integrator 2 | 2.000 Mohm | res_xhigh_po_0p69, L = 634.000 um (2.00000 Mohm) |
+| C2 | 3.273 pF | 16 cap_mim_m3_1 of 10 x 10 um (3.297 pF) |
+| R3, input of integrator 3 | 2.000 Mohm | res_xhigh_po_0p69, L = 634.000 um (2.00000 Mohm) |
+| C3 | 8.323 pF | 40 cap_mim_m3_1 of 10 x 10 um (8.242 pF) |
+| Rff1, x1 to the comparator's - input | 1.000 Mohm | res_xhigh_po_0p69, L = 317.000 um (999.997 kohm) |
+| Rff2, x2 to the comparator's + input | 1.333 Mohm | res_xhigh_po_0p69, L = 422.630 um (1.33322 Mohm) |
+| Rff3, x3 to the comparator's - input | 1.376 Mohm | res_xhigh_po_0p69, L = 436.090 um (1.37568 Mohm) |
+| Rffu, u to the comparator's + input | 1.451 Mohm | res_xhigh_po_0p69, L = 459.820 um (1.45053 Mohm) |
+| Rbal, vcm to the comparator's + input | 3.479 Mohm | res_xhigh_po_0p69, L = 1102.795 um (3.47885 Mohm) |
+| Cd, SCR DAC | 3.125 pF | 15 cap_mim_m3_1 of 10 x 10 um (3.091 pF) |
+| Rd, SCR DAC | 100.0 kohm | res_xhigh_po_0p69, L = 31.700 um (99.9974 kohm) |
+| SCR DAC peak current | 4 uA | Vref / Rd |
+| Load of integrator 1 | 666.7 kohm and 1 pF | R2 parallel Rff1, 300 kohm or more |
+
+- The summer puts the x1 and x3 resistors on the comparator's minus input and the x2 and input
+  resistors on its plus input, as the signs of d say. Rbal ties the lighter plus side to vcm so
+  that both sides sum with the same total conductance. It is dropped if the comparator gets an
+  active summer.
+- The first integrator's load is R2 in parallel with Rff1, 667 kohm, plus 1 pF, above the
+  300 kohm that design review finding 10 asks for. x2 drives 800 kohm and x3 1.38 Mohm.
+- The SCR DAC's peak current into the first integrator is 10 Vref / R1 = 4 uA (finding 8). Rd
+  leaves out the DAC switch's on-resistance, which adds to it and lengthens tau.
+- Rounding to whole units moves each capacitor by about 1% (C1 -1.3%, Cd -1.1%), far less than
+  the R*C span above.
+
+A test holds the kit expressions against ngspice: a lone resistor of 317 um reads 999,997 ohm in
+.op, and one MiM unit 206.045 fF in .ac, both at tt and 27 C.
+
+### Speed
+
+`python -m lualoopcells.model.benchmark` times the model. On the machine that made this note it
+printed: 196784 conversions per second at N = 25 (20000 conversions, best of 5). It is a figure to track, and no test depends on it.
+
 ## Checks
 
 `make check-model` runs the model's own checks in a few seconds:
