@@ -27,9 +27,10 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        where a fixed loop's out-of-band gain reaches 1.8 to 2.6 and x3 leaves +/-UFS/2.
      - high
      - Model study over the hand-computed span, with a capacitor trim if the loop fails there.
-     - The model study of the span is not built yet (``model:sqnr_versus_cycles`` and the
-       span table of the model study). A first run of the model at k = 1.66 with every gain
-       scaled together already leaves x3 unbounded. Case 1 below adds a condition on the study.
+     - The model study sweeps k (doc/model.md, R*C span). x3 stays within +/-UFS/2 only from
+       0.66 to 1.06 and runs away from 1.45, so the integrator needs a capacitor trim (three
+       settings proposed). Listed as ``miss:test_study.py::test_x3_bounded_over_rc_span``.
+       Case 1 below adds the DAC charge.
    * - 2
      - The resistor body is behavioural and has no thermal noise in ngspice, so the noise bench
        would leave out R, the largest term (8.8 uV at the slow corner).

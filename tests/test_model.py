@@ -175,6 +175,25 @@ def test_slope_over_a_sweep():
 
 
 # THE MODEL CHECK COMMAND
+@pytest.mark.parametrize("verdict, limit", [
+    (check.x3_verdict, design.FULL_SCALE / 2),
+    (check.filter_verdict, check.FILTER_TOLERANCE),
+])
+def test_bounds_just_either_side(verdict, limit):
+    assert verdict(limit)
+    assert not verdict(limit * (1 + 1e-6))
+    assert not verdict(float("nan"))
+
+
+@pytest.mark.parametrize("gain", [1.5 + 1.01e-6, 1.5 - 1.01e-6, float("nan")])
+def test_out_of_band_gain_verdict_just_past(gain):
+    assert not check.obg_verdict(gain)
+
+
+def test_out_of_band_gain_verdict_at_the_tolerance():
+    assert check.obg_verdict(1.5 + 0.99e-6) and check.obg_verdict(1.5 - 0.99e-6)
+
+
 def test_floor_verdict_just_either_side():
     assert check.sqnr_verdict(check.SQNR_FLOOR_DB + 0.01)
     assert not check.sqnr_verdict(check.SQNR_FLOOR_DB - 0.01)

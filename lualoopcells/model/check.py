@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from .design import FULL_SCALE, MAX_INPUT_DBFS, amplitude, design, ntf, worst_inputs
+from .design import FULL_SCALE, MAX_INPUT_DBFS, OBG, amplitude, design, ntf, worst_inputs
 from .filters import cancellation_taps, er_gain, estimate
 from .loop import loop_filter_response, pulse_response, target_response
 from .measures import sqnr_db
@@ -36,11 +36,26 @@ def sqnr_at(loop, cycles, bits, dbfs=-6.0, conversions=SQNR_CONVERSIONS, phase=0
     return sqnr_db(estimate(loop, convert(loop, inputs, cycles), bits), inputs, amplitude(dbfs))
 
 
+def within(value, limit):
+    """A figure that must not exceed its limit; a figure that is not a number fails."""
+    return bool(np.isfinite(value) and value <= limit)
+
+
 def sqnr_verdict(value, floor=SQNR_FLOOR_DB):
     """The floor check: True when the SQNR meets the floor."""
-    if not np.isfinite(value):
-        return False
-    return value >= floor
+    return bool(np.isfinite(value) and value >= floor)
+
+
+def obg_verdict(gain, target=OBG):
+    return within(abs(gain - target), OBG_TOLERANCE)
+
+
+def x3_verdict(peak):
+    return within(peak, FULL_SCALE / 2)
+
+
+def filter_verdict(deviation):
+    return within(deviation, FILTER_TOLERANCE)
 
 
 def main():
@@ -53,19 +68,19 @@ def main():
 
     zeros, poles = ntf()
     gain = out_of_band_gain(zeros, poles)
-    report("ntf_synthesis", abs(gain - 1.5) <= OBG_TOLERANCE, f"out-of-band gain {gain:.9f}, zeros at dc")
+    report("ntf_synthesis", obg_verdict(gain), f"out-of-band gain {gain:.9f}, zeros at dc")
 
     loop = design()
     deviation = realisation_deviation(loop, zeros, poles)
-    report("realisation", deviation <= FILTER_TOLERANCE, f"sampled loop filter within {deviation:.2e} of 1/NTF - 1")
+    report("realisation", filter_verdict(deviation), f"sampled loop filter within {deviation:.2e} of 1/NTF - 1")
 
     # a search on another grid than the one that scaled the loop
     peak = float(worst_inputs(loop, amplitude(MAX_INPUT_DBFS), 61, points=3001, edge_points=3000)[2])
-    report("x3_bound", peak <= FULL_SCALE / 2, f"x3 peak {peak:.4f} up to {MAX_INPUT_DBFS} dBFS against UFS/2 = {FULL_SCALE / 2}")
+    report("x3_bound", x3_verdict(peak), f"x3 peak {peak:.4f} up to {MAX_INPUT_DBFS} dBFS against UFS/2 = {FULL_SCALE / 2}")
 
     for cycles in (25, 61):
         deviation = filter_deviation(loop, cycles)
-        report(f"filter_check_N{cycles}", deviation <= FILTER_TOLERANCE,
+        report(f"filter_check_N{cycles}", filter_verdict(deviation),
                f"closed-form taps within {deviation:.2e} of the impulse-invariant ones")
 
     value = sqnr_at(loop, 25, 0)

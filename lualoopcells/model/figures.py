@@ -16,8 +16,16 @@ OUT = Path(__file__).resolve().parents[2] / "doc" / "figures"
 COMMAND = "python -m lualoopcells.model.figures"
 
 
-def stamp(figure):
+def finish(figure, axes, path, xlabel, ylabel, title, grid="major"):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3, which=grid)
+    axes.legend(fontsize=8)
     figure.text(0.99, 0.01, f"made by {COMMAND}", ha="right", va="bottom", fontsize=7, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
 
 
 def sqnr_plot(loop, path):
@@ -26,15 +34,8 @@ def sqnr_plot(loop, path):
     for row, count in enumerate(CYCLES):
         line, = axes.plot(BITS, grid[row], marker="o", label=f"N = {count}")
         axes.plot(BITS, [predicted_sqnr(loop, count, bits) for bits in BITS], linestyle=":", color=line.get_color())
-    axes.set_xlabel("B_ER (bits)")
-    axes.set_ylabel(f"SQNR at {STUDY_DBFS:g} dBFS (dB)")
-    axes.set_title(f"SQNR against N and B_ER, {CONVERSIONS} conversions (dotted: equations 41 and 42)", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, path, "B_ER (bits)", f"SQNR at {STUDY_DBFS:g} dBFS (dB)",
+           f"SQNR against N and B_ER, {CONVERSIONS} conversions (dotted: equations 41 and 42)")
 
 
 def x3_plot(loop, path):
@@ -45,15 +46,8 @@ def x3_plot(loop, path):
         x3 = convert(loop, inputs, count).x3_end / (FULL_SCALE / 2)
         density, edges = np.histogram(x3, bins=bins, density=True)
         axes.plot((edges[:-1] + edges[1:]) / 2, density, label=f"N = {count}")
-    axes.set_xlabel("x3(N) / (UFS/2)")
-    axes.set_ylabel("probability density")
-    axes.set_title(f"Distribution of x3(N) at {STUDY_DBFS:g} dBFS, {CONVERSIONS} conversions", fontsize=9)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, path, "x3(N) / (UFS/2)", "probability density",
+           f"Distribution of x3(N) at {STUDY_DBFS:g} dBFS, {CONVERSIONS} conversions")
 
 
 def span_plot(loop, path):
@@ -62,15 +56,8 @@ def span_plot(loop, path):
         rows = span_table(loop, SPAN, dac_follows=follows)
         axes.semilogy([row.k for row in rows], [row.x3_peak for row in rows], marker="o", label=label)
     axes.axhline(FULL_SCALE / 2, color="black", linestyle="--", linewidth=1, label="UFS/2")
-    axes.set_xlabel("integrator gain k, relative to nominal")
-    axes.set_ylabel("x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)")
-    axes.set_title("x3 over the R*C span", fontsize=9)
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=8)
-    stamp(figure)
-    figure.tight_layout()
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
+    finish(figure, axes, path, "integrator gain k, relative to nominal",
+           "x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)", "x3 over the R*C span", grid="both")
 
 
 def main():

@@ -162,6 +162,9 @@ def main():
 
     print(f"## SQNR at {STUDY_DBFS} dBFS, {CONVERSIONS} conversions, phases {PHASES[0]} and {PHASES[1]}")
     print(f"largest move between the two phases: {shift:.3f} dB (limit {PHASE_TOLERANCE_DB} dB)\n")
+    if not shift <= PHASE_TOLERANCE_DB:
+        print("the SQNR moves too far with the input phase, so the study needs more conversions")
+        return 1
     header = ["N", "eq. 41"] + [f"B={bits}" for bits in BITS]
     rows = [[count, f"{predicted_sqnr(loop, count):.1f}"] + [f"{value:.1f}" for value in first[row]]
             for row, count in enumerate(CYCLES)]
