@@ -80,8 +80,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - medium
      - Vref = 0.4 V (UFS 0.8 V peak to peak). The sink must be at least twice the peak plus the
        load current, 9.5 uA.
-     - The built ``current_mirror`` sinks about 14 uA (row 11). The check waits on
-       ``sizing:ota`` and ``bench:step``.
+     - The component values give a 4 uA peak for R1 = 1 Mohm (``tests/test_passives.py``),
+       and the built ``current_mirror`` sinks about 14 uA (row 11). The check on the op-amp
+       waits on ``sizing:ota`` and ``bench:step``.
    * - 9
      - The stretch modulator row has no corner list, so every sign-off pass runs the
        transistor-level modulator at three corners, and CI had no time for it.
@@ -94,7 +95,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        feedforward resistors in parallel drop to about 150 kohm.
      - low
      - The model keeps that load at 300 kohm or more.
-     - None yet. ``bench:loop``, with the load from the model study.
+     - The component values put R2 in parallel with Rff1 at 667 kohm, and a test holds the
+       rule at 300 kohm (``tests/test_passives.py``). The gain with that load waits on
+       ``bench:loop``.
    * - 11
      - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
        14 uA into the second stage, not the 10 uA the plan uses for the sink check.

@@ -12,15 +12,10 @@ two views change together.
 
 ## First cells
 
-| Cell | Content |
-|---|---|
-| input_pair | M1 and M2, the op-amp's NMOS input pair, 40/2 um each. Each device has four fingers, placed in a common-centroid ABBA row with a dummy at each end. |
-| current_mirror | The NMOS bias mirror. M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink. The devices are interdigitated with a dummy at each end. |
-
-| Cell | Pins | Sizes from lualoopcells/sizing/first_cells.py |
-|---|---|---|
-| input_pair | d1, d2, g1, g2, s, b | 40/2 um per device, 4 fingers of 10 um |
-| current_mirror | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 3, M5 12, M7 28 (1.5/2, 6/2, 14/2) |
+| Cell | Content | Pins | Sizes (lualoopcells/sizing/first_cells.py) |
+|---|---|---|---|
+| input_pair | M1 and M2, the op-amp's NMOS input pair, in a common-centroid ABBA row with a dummy at each end | d1, d2, g1, g2, s, b | 40/2 um per device, 4 fingers of 10 um |
+| current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 3, M5 12, M7 28 (1.5/2, 6/2, 14/2) |
 
 Each row of fingers has its S/D nets on metal2 tracks below it, its gates on metal2 tracks above
 it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. The build writes
@@ -54,10 +49,10 @@ repository.
 
 | Tool | Use |
 |---|---|
-| magic | drawing the cells, GDS and LEF, DRC |
+| magic | drawing the cells and writing GDS, DRC and extraction in sign-off |
 | netgen | LVS |
-| ngspice | benches |
-| klayout | DRC and the layout rule scripts |
+| ngspice | the pair study, the kit checks of the passives, and sign-off's simulations |
+| klayout | DRC in sign-off |
 | signoff | the project's sign-off command |
 
 The project needs `signoff` and does not ship it. Only its last line `SIGNOFF PASS` means the
@@ -79,5 +74,10 @@ names the case as `miss:FILE::TEST`, for example
 failures. The marking is strict, so a case that starts passing fails until its row is removed, and
 a row that names no existing case fails a run of the whole suite.
 
-CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test` and
-`signoff run signoff/integrator.toml`, and prints signoff/pending at the end.
+Two planted faults run in every sign-off, each a patch in tests/faults applied to a copy:
+`pair_drains_shorted` joins the pair's drains in the layout generator and must fail lvs, and
+`beta_sign` flips beta of the cancellation filter and must fail `make check-model`.
+
+CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test`,
+`make check-model` and `signoff run signoff/integrator.toml`, and prints signoff/pending at the
+end.
