@@ -7,7 +7,7 @@ from lualoopcells.model import check, design
 from lualoopcells.model.filters import (alpha_beta_gamma, cancellation_taps, er_gain, er_quantise, estimate,
                                         output_gain)
 from lualoopcells.model.loop import pulse_response, realise
-from lualoopcells.model.measures import slope_db, sqnr_db, state_peaks, x3_peak
+from lualoopcells.model.measures import slope_db, sqnr_db, state_peaks
 from lualoopcells.model.ntf import ModelError, out_of_band_gain, synthesise_ntf
 from lualoopcells.model.simulate import convert, held_sine
 
@@ -158,7 +158,7 @@ def test_sqnr_refuses_a_zero_amplitude():
 def test_x3_peak_takes_the_largest_magnitude_in_either_order(first, second):
     states = np.zeros((2, 2, 3))
     states[0, 1, 2], states[1, 0, 2] = first, second
-    assert x3_peak(states) == pytest.approx(0.7)
+    assert state_peaks(states)[2] == pytest.approx(0.7)
 
 
 def test_state_peaks_refuse_garbled_states():

@@ -79,13 +79,11 @@ def test_full_scale_follows_dac_charge(loop):
     """Second review, case 1: at 1/(R C) = 1.66 of nominal the input path and the integrators speed up,
     while the SCR DAC's charge Cd*Vref does not follow R, so a -3 dBFS input must still leave x3 inside
     +/-UFS/2."""
-    from dataclasses import replace
-
     from lualoopcells.model.design import FULL_SCALE, MAX_INPUT_DBFS, amplitude
     from lualoopcells.model.simulate import convert, held_sine
 
     k = 1.66
-    spread = replace(loop.with_gain(k), a1=loop.a1 / k)
+    spread = loop.with_gain(k, dac_follows=False)
     inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
     assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() <= FULL_SCALE / 2
 

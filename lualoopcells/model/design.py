@@ -3,9 +3,9 @@ from functools import lru_cache
 import numpy as np
 
 from .loop import realise, scale
-from .measures import state_peaks
+from .measures import finite_array
 from .ntf import synthesise_ntf
-from .simulate import convert, held_sine
+from .simulate import convert
 
 # DESIGN CHOICES
 ORDER = 3
@@ -14,8 +14,8 @@ TAU = 0.1                 # SCR mean lifetime, in Ts
 MAX_INPUT_DBFS = -3.0
 PEAK_TARGET = 0.9         # each state's peak at the largest input, as a share of UFS/2
 SCALING_CYCLES = 61       # the longest conversion of the study
-SCALING_CONVERSIONS = 2000
 FULL_SCALE = 2.0          # UFS, in units of Vref
+FS_HZ = 320e3             # modulator clock
 
 
 def amplitude(dbfs):
@@ -33,7 +33,7 @@ def worst_inputs(loop, largest, cycles, points=4001, edge_points=2000, rounds=2,
     inputs = np.concatenate([np.linspace(-largest, largest, points), edge, -edge])
     step = 2 * largest / (points - 1)
     for _ in range(rounds + 1):
-        states = np.abs(convert(loop, inputs, cycles).states).max(axis=1)
+        states = np.abs(finite_array(convert(loop, inputs, cycles).states, "the states")).max(axis=1)
         order = np.argsort(states, axis=0)[-keep:]
         chosen = np.unique(inputs[order.ravel()])
         peaks = states.max(axis=0)
@@ -68,8 +68,5 @@ def coefficient_rows(loop):
     rows += [("b4", loop.b4), ("tau (Ts)", loop.tau)]
     return rows
 
-
-def peaks_at(loop, dbfs, cycles, conversions=SCALING_CONVERSIONS, phase=0.0):
-    return state_peaks(convert(loop, held_sine(amplitude(dbfs), conversions, phase), cycles).states)
 
 

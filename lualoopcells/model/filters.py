@@ -1,5 +1,6 @@
 import numpy as np
 
+from .design import FULL_SCALE
 from .loop import check_tau
 from .ntf import ModelError
 
@@ -46,7 +47,7 @@ def output_gain(loop, cycles, bits):
     return 6 / (er_gain(bits) * cycles**3 * loop.b1 * c1 * c2 * c3)
 
 
-def er_quantise(x3, bits, full_scale=2.0):
+def er_quantise(x3, bits, full_scale=FULL_SCALE):
     """The extended-range ADC: kER x3 quantised mid-rise with B_ER bits over +/-full_scale/2."""
     bits = check_bits(bits)
     x3 = np.asarray(x3, dtype=float)

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy import signal
 from scipy.linalg import expm
 
 from .ntf import ModelError, ntf_polynomials
@@ -23,9 +24,14 @@ class Realisation:
     b4: float
     tau: float
 
-    def with_gain(self, k):
-        """The same loop with every integrator's gain scaled by k."""
-        return replace(self, c=tuple(value * k for value in self.c))
+    def with_gain(self, k, dac_follows=True):
+        """The same loop with every integrator's gain scaled by k.
+
+        With dac_follows False the SCR DAC's charge Cd Vref stays fixed while R moves, so the
+        input path scales by k and the DAC path does not.
+        """
+        spread = replace(self, c=tuple(value * k for value in self.c))
+        return spread if dac_follows else replace(spread, a1=self.a1 / k)
 
 
 def check_tau(tau):
@@ -85,18 +91,9 @@ def pulse_response(loop, samples):
 def realise(zeros, poles, tau=0.1, c=(-1.0, -1.0, -1.0), b4=1.0):
     """Coefficients d1 to d3 whose sampled loop filter equals 1/NTF - 1, for the given integrator gains."""
     tau = check_tau(tau)
-    numerator, denominator = ntf_polynomials(zeros, poles)
-    if len(numerator) != 4:
+    if len(ntf_polynomials(zeros, poles)[0]) != 4:
         raise ModelError("the CIFF+IFF loop here has three integrators, so the NTF must be of order 3")
-
-    # impulse response of the target loop filter L(z) = (D(z) - N(z)) / N(z), first three samples
-    target = np.zeros(4)
-    remainder = np.array(denominator - numerator)
-    for n in range(4):
-        target[n] = remainder[n] if n < len(remainder) else 0.0
-        for m in range(1, n + 1):
-            target[n] -= numerator[m] * target[n - m]
-    target = target[1:]
+    target = target_response(zeros, poles, 3)
 
     # the comparator sees -y, summed over the states, for a unit DAC pulse
     unit = Realisation(a1=1.0, b1=1.0, c=tuple(c), d=(0.0, 0.0, 0.0), b4=b4, tau=tau)
@@ -111,10 +108,10 @@ def loop_filter_response(loop, samples):
 
 
 def target_response(zeros, poles, samples):
+    """Samples 1 .. samples of the impulse response of L(z) = 1/NTF - 1."""
     numerator, denominator = ntf_polynomials(zeros, poles)
     impulse = np.zeros(samples + 1)
     impulse[0] = 1.0
-    from scipy import signal
     return signal.lfilter(denominator - numerator, numerator, impulse)[1:]
 
 

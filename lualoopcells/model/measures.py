@@ -32,10 +32,6 @@ def state_peaks(states):
     return np.abs(states).max(axis=(0, 1))
 
 
-def x3_peak(states):
-    return float(state_peaks(states)[2])
-
-
 def slope_db(values, steps):
     """Mean rise per step of a figure over a sweep, from its end points."""
     values = finite_array(values, "the figures")

@@ -1,8 +1,6 @@
 import sys
 
-from .design import coefficient_rows, design, first_integrator_gain
-
-FS_HZ = 320e3
+from .design import FS_HZ, coefficient_rows, design, first_integrator_gain
 
 
 def coefficient_table(loop):

@@ -1,9 +1,9 @@
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
-from .check import sqnr_at
+from .check import x3_verdict
 from .design import FULL_SCALE, MAX_INPUT_DBFS, amplitude, design, worst_inputs
 from .filters import estimate
 from .loop import loop_filter_response
@@ -78,7 +78,7 @@ class SpanRow:
 
     @property
     def bounded(self):
-        return self.x3_peak <= FULL_SCALE / 2
+        return x3_verdict(self.x3_peak)
 
     @property
     def runaway(self):
@@ -88,7 +88,7 @@ class SpanRow:
 def span_row(nominal, spread, k, conversions=4000):
     """One k of the span: the spread loop with the nominal filter."""
     poles, obg = loop_gain_ntf(spread)
-    peak = float(worst_inputs(spread, amplitude(MAX_INPUT_DBFS), 61, points=2001, edge_points=1000)[2])
+    peak = worst_x3(spread)
     inputs = held_sine(amplitude(STUDY_DBFS), conversions, PHASES[0])
     run = convert(spread, inputs, 25)
     with np.errstate(all="ignore"):
@@ -97,19 +97,17 @@ def span_row(nominal, spread, k, conversions=4000):
 
 
 def span_table(loop, span=SPAN, dac_follows=True):
-    """Every integrator's gain times k. With dac_follows False, the DAC charge Cd Vref stays fixed
-    while R moves, so the input path scales by k and the DAC path does not."""
-    rows = []
-    for k in span:
-        spread = loop.with_gain(k)
-        if not dac_follows:
-            spread = replace(spread, a1=loop.a1 / k)
-        rows.append(span_row(loop, spread, k))
-    return rows
+    """Every integrator's gain times k, with the DAC following or fixed (see Realisation.with_gain)."""
+    return [span_row(loop, loop.with_gain(k, dac_follows), k) for k in span]
+
+
+def worst_x3(loop):
+    """x3 peak over held inputs up to the largest and 61 cycles, on a coarser search than the design's."""
+    return float(worst_inputs(loop, amplitude(MAX_INPUT_DBFS), 61, points=2001, edge_points=1000)[2])
 
 
 def x3_peak_at(loop, k):
-    return float(worst_inputs(loop.with_gain(k), amplitude(MAX_INPUT_DBFS), 61, points=2001, edge_points=1000)[2])
+    return worst_x3(loop.with_gain(k))
 
 
 def bounded_edges(peak_of, step=0.01, limits=SPAN_LIMITS, bound=FULL_SCALE / 2):

@@ -3,8 +3,7 @@ import numbers
 import sys
 from dataclasses import dataclass
 
-from lualoopcells.model.design import design
-from lualoopcells.model.report import FS_HZ
+from lualoopcells.model.design import FS_HZ, design
 
 TS = 1 / FS_HZ
 
