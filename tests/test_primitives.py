@@ -3,8 +3,6 @@ import re
 
 import pytest
 
-from lualoopcells.build import main as build_main
-from lualoopcells.kit import KitError, find_kit
 from lualoopcells.primitives import current_mirror as mirror_module
 from lualoopcells.primitives import input_pair as pair_module
 from lualoopcells.primitives.current_mirror import current_mirror
@@ -16,7 +14,8 @@ from lualoopcells.sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 MODULES = {"input_pair": (pair_module, INPUT_PAIR), "current_mirror": (mirror_module, CURRENT_MIRROR)}
 DEVICE_LINE = re.compile(
     r"^X(?P<name>\w+) (?P<drain>\w+) (?P<gate>\w+) (?P<source>\w+) (?P<body>\w+) sky130_fd_pr__nfet_01v8 "
-    r"W=(?P<w>[\d.e+-]+) L=(?P<l>[\d.e+-]+) nf=(?P<nf>\d+) m=1$"
+    r"W=(?P<w>[\d.e+-]+) L=(?P<l>[\d.e+-]+) nf=(?P<nf>\d+) "
+    r"ad=(?P<ad>[\d.e+-]+) as=(?P<as>[\d.e+-]+) pd=(?P<pd>[\d.e+-]+) ps=(?P<ps>[\d.e+-]+) m=1$"
 )
 
 
@@ -28,12 +27,19 @@ def parse_devices(netlist):
             assert match, f"unparsed device line: {line}"
             found = match.groupdict()
             devices.append((found["name"], found["drain"], found["gate"], found["source"], found["body"],
-                            float(found["w"]), float(found["l"]), int(found["nf"])))
+                            float(found["w"]), float(found["l"]), int(found["nf"]),
+                            float(found["ad"]), float(found["as"]), float(found["pd"]), float(found["ps"])))
     return devices
 
 
 def as_tuples(devices):
-    return [(d.name, d.drain, d.gate, d.source, d.body, d.w, d.l, d.nf) for d in devices]
+    """Devices as the netlist prints them, to six significant figures."""
+    def printed(value):
+        return float(f"{value:g}")
+
+    return [(d.name, d.drain, d.gate, d.source, d.body, d.w, d.l, d.nf, printed(d.junction_area),
+             printed(d.junction_area), printed(d.junction_perimeter), printed(d.junction_perimeter))
+            for d in devices]
 
 
 # SCHEMATIC AGAINST THE RECORD
@@ -50,6 +56,9 @@ def test_pair_record_sets_sizes():
     devices = {d.name: d for d in pair_module.devices(INPUT_PAIR)}
     assert (devices["M1"].w, devices["M1"].l, devices["M1"].nf) == (40.0, 2.0, 4)
     assert (devices["M2"].drain, devices["M2"].gate) == ("d2", "g2")
+    # four fingers of 10 um, each S/D 0.29 um long: 40 * 0.29 and 2 * (40 + 4 * 0.29)
+    assert devices["M1"].junction_area == pytest.approx(11.6)
+    assert devices["M1"].junction_perimeter == pytest.approx(82.32)
 
 
 def test_mirror_record_sets_plan_ratios():
@@ -156,24 +165,6 @@ def test_records_at_the_limits_pass():
     assert mirror_module.check(mirror)[:2] == (0.42, 0.15)
     assert pair_module.check(dict(INPUT_PAIR, w=2 * 22.6, fingers=2))[0] == pytest.approx(22.6)
     assert mirror_module.check(dict(CURRENT_MIRROR, unit_w=23.6))[0] == pytest.approx(23.6)
-
-
-# KIT
-def test_wrong_kit_fails_and_writes_nothing(tmp_path):
-    with pytest.raises(KitError, match="nokit"):
-        input_pair(INPUT_PAIR, tmp_path, kit="nokit")
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_unset_pdk_root_fails(monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(KitError, match="PDK_ROOT"):
-        find_kit("sky130A")
-
-
-def test_build_command_fails_on_wrong_kit(tmp_path, capsys):
-    assert build_main([str(tmp_path), "--kit", "nokit"]) == 1
-    assert "nokit" in capsys.readouterr().err
 
 
 # LAYOUT

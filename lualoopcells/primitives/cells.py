@@ -5,6 +5,7 @@ import jinja2
 
 from ..kit import find_kit
 from . import magic
+from .finger_row import SD_LENGTH
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 MODEL = "sky130_fd_pr__nfet_01v8"
@@ -20,6 +21,16 @@ class Device:
     w: float     # total of all fingers, um
     l: float
     nf: int
+
+    # Every finger is drawn alone with its own drain and source, each SD_LENGTH long, and the
+    # kit's models count the gate edge in the perimeter (permod = 1), as Magic's extraction does.
+    @property
+    def junction_area(self):
+        return self.w * SD_LENGTH
+
+    @property
+    def junction_perimeter(self):
+        return 2 * (self.w + self.nf * SD_LENGTH)
 
 
 @dataclass(frozen=True)
@@ -37,15 +48,19 @@ def render_schematic(cell, pins, devices):
     return template.render(cell=cell, pins=pins, devices=devices, model=MODEL)
 
 
-def build(cell, pins, devices, draw, out_dir, kit_name):
+def view_paths(out_dir, cell):
+    return Views(Path(out_dir) / "gds" / f"{cell}.gds", Path(out_dir) / "spice" / f"{cell}.spice")
+
+
+def build(cell, pins, devices, draw, out_dir, kit_name=None):
     """Write one cell's schematic and layout; nothing is written when the kit can't be found."""
     kit = find_kit(kit_name)
-    out_dir = Path(out_dir)
+    paths = view_paths(out_dir, cell)
     netlist = render_schematic(cell, pins, devices)
     script = magic.MagicScript(cell)
     draw(script)
-    gds = magic.run(script, kit, out_dir / "mag" / cell, out_dir / "gds" / f"{cell}.gds")
-    spice = out_dir / "spice" / f"{cell}.spice"
+    gds = magic.run(script, kit, Path(out_dir) / "mag" / cell, paths.gds)
+    spice = paths.spice
     spice.parent.mkdir(parents=True, exist_ok=True)
     spice.write_text(netlist)
     return Views(gds, spice)

@@ -56,11 +56,17 @@ def slots(record):
     return [("MD1", "b", "b", "b")] + row + [("MD2", "b", "b", "b")]
 
 
-def current_mirror(record, out_dir="build", kit="sky130A"):
+def draw(script, record):
+    """Paint the mirror into a Magic script; returns the cell's bounding box in um.
+
+    d7, the op-amp's output, takes the track nearest the row so that its strips cross no other
+    net's track.
+    """
     unit_w, l, _ = check(record)
     fingers = mirror_about_centre(slots(record))
+    return draw_row(script, fingers, unit_w, l, below=["d7", "s", "d5"], above=["g"], body="b", pin_order=PINS)
 
-    def draw(script):
-        draw_row(script, fingers, unit_w, l, below=["s", "d5", "d7"], above=["g"], body="b", pin_order=PINS)
 
-    return build(CELL, PINS, devices(record), draw, out_dir, kit)
+def current_mirror(record, out_dir="build", kit=None):
+    check(record)
+    return build(CELL, PINS, devices(record), lambda script: draw(script, record), out_dir, kit)

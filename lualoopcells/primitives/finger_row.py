@@ -7,6 +7,8 @@ STRIP_IN = 0.03        # S/D metal1 strip, inner edge past the gate edge
 STRIP_OUT = 0.26       # S/D metal1 strip, outer edge past the gate edge
 PAD_LOW = 0.16         # gate contact pad, above the top of the diffusion
 PAD_HIGH = 0.39
+STRIP_OVERLAP = 0.1    # diode strip overlaps the generator's S/D metal1 by this much
+SD_LENGTH = 0.29       # S/D diffusion from the gate edge to the outer edge
 DIFF_SHIFT = -0.155    # diffusion centre below the finger's centre (room for the top gate contact)
 
 # ROW PLAN
@@ -67,7 +69,7 @@ def draw_row(script, fingers, finger_w, l, below, above, body, pin_order):
     strips (a diode or a dummy) is joined to that strip at the top of the finger.
     """
     pitch = l + FINGER_GAP
-    half_x = l / 2 + 0.29
+    half_x = l / 2 + SD_LENGTH
     diff_bottom = -finger_w / 2 + DIFF_SHIFT
     diff_top = finger_w / 2 + DIFF_SHIFT
     below_y = {net: diff_bottom - 0.13 - TRACK_CLEAR - k * TRACK_PITCH for k, net in enumerate(below)}
@@ -108,14 +110,18 @@ def draw_row(script, fingers, finger_w, l, below, above, body, pin_order):
                 raise ValueError(f"net {net} of {finger.device} has no track")
 
         # gate
+        # A diode's gate joins its strip above the diffusion. Metal1 over part of one mirror
+        # device's channel would shift its threshold against the others, and no model shows it.
         joined = [side for side in ("left", "right") if nets[side] == finger.gate]
         if joined:
             side = joined[0]
+            x0, x1 = strips[side]
             reach = max(0.0, 0.11 - l / 2)
+            script.paint("metal1", x0, diff_top - STRIP_OVERLAP, x1, diff_top + PAD_HIGH)
             if side == "right":
-                script.paint("metal1", centre + reach, diff_top - 0.25, strips["right"][1], diff_top + PAD_HIGH)
+                script.paint("metal1", centre + reach, diff_top + PAD_LOW, x1, diff_top + PAD_HIGH)
             else:
-                script.paint("metal1", strips["left"][0], diff_top - 0.25, centre - reach, diff_top + PAD_HIGH)
+                script.paint("metal1", x0, diff_top + PAD_LOW, centre - reach, diff_top + PAD_HIGH)
         if finger.gate in above_y:
             script.paint("metal1", centre - STUB_HALF, diff_top + PAD_LOW, centre + STUB_HALF, above_y[finger.gate])
             script.via1(centre, above_y[finger.gate])

@@ -41,11 +41,13 @@ def slots(record):
     return [("MD1", "b", "b", "b")] + middle + [("MD2", "b", "b", "b")]
 
 
-def input_pair(record, out_dir="build", kit="sky130A"):
+def draw(script, record):
+    """Paint the pair into a Magic script; returns the cell's bounding box in um."""
     finger_w, l, _ = check(record)
     fingers = mirror_about_centre(slots(record))
+    return draw_row(script, fingers, finger_w, l, below=["s", "d1", "d2"], above=["g1", "g2"], body="b", pin_order=PINS)
 
-    def draw(script):
-        draw_row(script, fingers, finger_w, l, below=["s", "d1", "d2"], above=["g1", "g2"], body="b", pin_order=PINS)
 
-    return build(CELL, PINS, devices(record), draw, out_dir, kit)
+def input_pair(record, out_dir="build", kit=None):
+    check(record)
+    return build(CELL, PINS, devices(record), lambda script: draw(script, record), out_dir, kit)

@@ -7,7 +7,10 @@ INPUT_PAIR = {
 
 # NMOS BIAS MIRROR
 # M8 takes ibias = 1.5 uA; M5 (6/2) gives the pair 3 uA a side and M7 (14/2) sinks 14 uA.
-# 0.5 um is the largest unit that sets all three widths exactly.
+# 0.5 um is the largest unit that sets all three widths exactly. M8's odd count puts its last
+# unit at the centre of the row with its source on the left, so two of M8's three units face
+# one way and one the other, where M5 and M7 split 6 to 6 and 14 to 14. The op-amp sizing
+# decides whether M8 moves to an even count.
 CURRENT_MIRROR = {
     "unit_w": 0.5,
     "l": 2.0,
