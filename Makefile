@@ -31,6 +31,9 @@ venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
 	test -x $(VENV_PY) || $(PYTHON) -m venv $(VENV)
+	@$(VENV_PY) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	print("installing lualoopcells with", ", ".join(project["dependencies"] + project["optional-dependencies"]["test"]), \
+	"into $(VENV); pip runs quietly for up to a minute")'
 	$(VENV_PY) -m pip install --quiet --no-cache-dir -e '.[test]'
 	touch $@
 

@@ -1,33 +1,63 @@
 import argparse
 import sys
 
-from .kit import KitError
-from .primitives.current_mirror import current_mirror
-from .primitives.input_pair import input_pair
+from .kit import KitError, find_kit
+from .primitives import current_mirror, input_pair
+from .primitives.cells import view_paths
 from .primitives.record import RecordError
 from .primitives.magic import MagicError
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 
+# name: (primitive, its record check, record)
 CELLS = {
-    "input_pair": (input_pair, INPUT_PAIR),
-    "current_mirror": (current_mirror, CURRENT_MIRROR),
+    "input_pair": (input_pair.input_pair, input_pair.check, INPUT_PAIR),
+    "current_mirror": (current_mirror.current_mirror, current_mirror.check, CURRENT_MIRROR),
 }
+
+
+def remove_views(out_dir, name):
+    paths = view_paths(out_dir, name)
+    for path in (paths.gds, paths.spice):
+        path.unlink(missing_ok=True)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lualoopcells.build", description="Write every cell's layout and schematic.")
-    parser.add_argument("out_dir", nargs="?", default="build")
-    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("out_dir", nargs="?", default="build", metavar="OUTPUT_FOLDER",
+                        help="folder that receives gds/, spice/ and Magic's work in mag/ (default: build)")
+    parser.add_argument("--kit", help="process kit under $PDK_ROOT (default: $PDK, else sky130A)")
     parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="only this cell (repeatable)")
     options = parser.parse_args(argv)
-    for name in options.cell or CELLS:
-        primitive, record = CELLS[name]
+
+    # KIT AND EVERY RECORD
+    # A bad record fails every build, with or without --cell, and its cell's old views go,
+    # since they no longer match the record.
+    try:
+        kit = find_kit(options.kit)
+    except KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    bad = []
+    for name, (_, check, record) in CELLS.items():
         try:
-            views = primitive(record, options.out_dir, kit=options.kit)
+            check(record)
+        except RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            remove_views(options.out_dir, name)
+            bad.append(name)
+    if bad:
+        return 1
+
+    # DRAWING
+    for name in options.cell or CELLS:
+        primitive, _, record = CELLS[name]
+        remove_views(options.out_dir, name)
+        try:
+            drawn = primitive(record, options.out_dir, kit=kit.name)
         except (RecordError, KitError, MagicError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        print(f"{name}: {views.gds} {views.spice}")
+        print(f"{name}: {drawn.gds} {drawn.spice}")
     return 0
 
 

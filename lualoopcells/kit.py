@@ -1,6 +1,17 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
+
+DEFAULT_KIT = "sky130A"
+
+# DEVICE GENERATORS THE PRIMITIVES PLACE
+GENERATORS = ("sky130::sky130_fd_pr__nfet_01v8",)
+
+# Magic's gencell calls these procedures of every generator, and only the conversion one is optional.
+GENCELL_PROCEDURES = ("defaults", "check", "draw")
+
+PROC = re.compile(r"^\s*proc\s+(?:::)?(\S+)", re.MULTILINE)
 
 
 class KitError(RuntimeError):
@@ -13,16 +24,47 @@ class Kit:
     root: Path
 
     @property
+    def magic_dir(self):
+        return self.root / "libs.tech" / "magic"
+
+    @property
     def magicrc(self):
-        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+        return self.magic_dir / f"{self.name}.magicrc"
 
 
-def find_kit(name="sky130A"):
-    """Locate a process kit under PDK_ROOT and check that Magic can be started with it."""
+def default_kit_name():
+    return os.environ.get("PDK") or DEFAULT_KIT
+
+
+def defined_procedures(folder):
+    names = set()
+    for path in sorted(folder.glob("*.tcl")):
+        try:
+            names.update(PROC.findall(path.read_text(errors="replace")))
+        except OSError as error:
+            raise KitError(f"cannot read {path}: {error}") from error
+    return names
+
+
+def find_kit(name=None):
+    """Locate a process kit under PDK_ROOT and check that its Magic setup has every device generator.
+
+    Without a name the kit is $PDK, else sky130A. The generators are looked up in the Tcl files
+    beside the magicrc, so a kit that can't draw the cells is refused before Magic starts.
+    """
+    if name is None:
+        name = default_kit_name()
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise KitError("PDK_ROOT is not set, so no kit can be found")
     kit = Kit(name, Path(pdk_root) / name)
     if not kit.magicrc.is_file():
         raise KitError(f"kit '{name}' has no Magic setup under PDK_ROOT ({kit.magicrc} is missing)")
+
+    defined = defined_procedures(kit.magic_dir)
+    for generator in GENERATORS:
+        missing = [f"{generator}_{step}" for step in GENCELL_PROCEDURES if f"{generator}_{step}" not in defined]
+        if missing:
+            raise KitError(f"kit '{name}' lacks the device generator {generator}: "
+                           f"no Tcl file in {kit.magic_dir} defines {' or '.join(missing)}")
     return kit

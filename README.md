@@ -18,11 +18,24 @@ two views change together.
 | current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 3, M5 12, M7 28 (1.5/2, 6/2, 14/2) |
 
 Each row of fingers has its S/D nets on metal2 tracks below it, its gates on metal2 tracks above
-it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. The build writes
-build/gds/CELL.gds and build/spice/CELL.spice for every cell. A record that the kit can't draw
-(a finger under 0.42 um, L under 0.15 um, an odd finger count in the pair, more than one odd unit
-count in the mirror, a finger too wide for the taps to reach, or a missing field) stops with an
-error before anything is written.
+it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. A diode's gate is
+joined to its drain strip above the diffusion, so no metal1 lies over a channel. In the mirror,
+d7 (the op-amp's output) takes the track nearest the row, then s, then d5, so the output's strips
+cross no other track. The coupling C(d5, d7) fell from 11.1 fF to 0.90 fF with this order, as
+extracted by `signoff run signoff/integrator.toml --only pex`. C(d7, g) rose from 1.5 fF to
+5.7 fF in the same run, because the nearest track passes the gates' end caps.
+
+Each schematic device carries the junction areas and perimeters that the layout draws: every
+finger has its own drain and source, 0.29 um long, and the perimeter counts the gate edge as the
+kit's models and Magic's extraction do. A test extracts both cells with Magic and holds every
+net's total against the schematic.
+
+The build writes build/gds/CELL.gds and build/spice/CELL.spice for every cell. It checks the kit
+and every record before any cell is drawn. A record that the kit can't draw (a finger under
+0.42 um, L under 0.15 um, an odd finger count in the pair, more than one odd unit count in the
+mirror, a finger too wide for the taps to reach, or a missing field) stops the build with an
+error, and nothing is drawn. A kit under PDK_ROOT whose Magic setup lacks the sky130 device
+generators is refused in the same way. The kit is $PDK where it is set, else sky130A.
 
 ## Modulator model
 
@@ -57,7 +70,7 @@ repository.
 
 The project needs `signoff` and does not ship it. Only its last line `SIGNOFF PASS` means the
 design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
-signoff/pending.
+signoff/pending. `make` exits 0 after either verdict, so only the last line tells them apart.
 
 The Python packages are numpy, scipy, jinja2 and matplotlib, with pytest for the tests. These are
 exactly the packages that the design plan names, and none has been replaced.
