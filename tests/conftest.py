@@ -18,7 +18,7 @@ def node_name(item):
 
 def whole_folder_collected(config):
     """True when the run asked for all of tests/ and left no part of it out."""
-    if config.getoption("ignore") or config.getoption("ignore_glob") or config.getoption("lf"):
+    if config.getoption("ignore") or config.getoption("ignore_glob") or config.getoption("lf", default=False):
         return False
     root = Path(config.invocation_params.dir)
     for arg in config.args:
