@@ -8,6 +8,7 @@ CONFIG := signoff/integrator.toml
 # pip and matplotlib must not need a HOME
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export MPLBACKEND := Agg
+export OPENBLAS_NUM_THREADS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all layouts test signoff venv clean check-model model-study

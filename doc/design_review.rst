@@ -4,8 +4,9 @@ Design review
 The integrator is a single-ended active-RC stage around a two-stage Miller op-amp with an NMOS
 input pair. Only two of its cells exist so far: ``input_pair`` (M1 and M2, 40/2 um each, four
 fingers per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 1.5/2, M5 tail
-6/2 and M7 sink 14/2, interdigitated with dummies). There is no sizing code, model or bench yet, so
-a finding whose part is not built names the row of ``signoff/pending`` that holds it.
+6/2 and M7 sink 14/2, interdigitated with dummies). The behavioural model of the modulator and the
+integrators' component values exist as well, but the op-amp is not sized and there is no bench
+yet, so a finding whose part is not built names the row of ``signoff/pending`` that holds it.
 
 Findings on the plan
 --------------------
@@ -23,14 +24,16 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - Test or run
    * - 1
      - In use R*C moves far more than across the locked corners. Process and the resistor's
-       -2.5e-3/K coefficient (which ngspice drops) put k = 1/(R*C) at 0.66 to 1.66 of nominal,
-       where a fixed loop's out-of-band gain reaches 1.8 to 2.6 and x3 leaves +/-UFS/2.
+       -2.5e-3/K coefficient (which ngspice drops) put g = 1/(R*C), relative to nominal, at 0.66
+       to 1.66. There a fixed loop's out-of-band gain moves from 1.29 to 2.14 with every path
+       scaled, and up to 3.95 with the DAC charge fixed, and x3 leaves +/-UFS/2.
      - high
      - Model study over the hand-computed span, with a capacitor trim if the loop fails there.
-     - The model study sweeps k (doc/model.md, R*C span). x3 stays within +/-UFS/2 only from
-       0.66 to 1.06 and runs away from 1.45, so the integrator needs a capacitor trim (three
-       settings proposed). Listed as ``miss:test_study.py::test_x3_bounded_over_rc_span``.
-       Case 1 below adds the DAC charge.
+     - The model study (``make model-study``) sweeps g and prints the gains above ("Modulator
+       model", R*C span). x3 stays within +/-UFS/2 only from 0.66 to 1.06 and runs away from
+       1.45, so the integrator needs a capacitor trim (three settings proposed, C, 1.36 C and
+       1.85 C). Listed as ``miss:test_study.py::test_x3_bounded_over_rc_span``. Case 1 below
+       adds the DAC charge.
    * - 2
      - The resistor body is behavioural and has no thermal noise in ngspice, so the noise bench
        would leave out R, the largest term (8.8 uV at the slow corner).
@@ -110,11 +113,11 @@ The first ten rows are the findings of "Design review of the integrator plan". R
 Second review
 -------------
 
-A second reading of the plan raised three cases without simulation. Cases 1 and 2 were run on
-the behavioural model (``make check-model`` builds and checks it) and case 3 on the pair study
-below. All three hold. Each failing run is kept as a test in ``tests/test_second_review.py`` and
-listed as a miss in ``signoff/pending``, whose reason carries the rule, until the part that fixes
-it is built.
+A second reading of the plan raised three cases without simulation. Cases 1 and 2 were then run
+on the behavioural model, as tests in ``tests/test_second_review.py`` and in the span tables of
+the model study (``make model-study``), and case 3 on the pair study below. All three hold. Each
+failing run is kept as a test in ``tests/test_second_review.py`` and listed as a miss in
+``signoff/pending``, whose reason carries the rule, until the part that fixes it is built.
 
 .. list-table::
    :header-rows: 1
@@ -128,30 +131,32 @@ it is built.
    * - 1
      - The SCR DAC's charge is Cd*Vref and the input's is vin*Ts/R, equal only at nominal. At
        1/(R*C) = 1.66 of nominal a -3 dBFS input acts as 1.18 of full scale and the loop
-       overloads. A span study that scales k, or a C trim, moves input and DAC together and
+       overloads. A span study that scales g, or a C trim, moves input and DAC together and
        misses it.
-     - Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF, and 0.708 * 1.66 = 1.18. In the model, with the
-       input path and integrators at 1.66 of nominal and the DAC charge fixed, -3 dBFS inputs
-       drive x3 past 800 against a bound of 1.
+     - By hand, Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF (``python -m lualoopcells.sizing.passives``
+       prints 3.125 pF), and 0.708 * 1.66 = 1.18. In the model study's second span table, with
+       the input path and integrators at g = 1.66 and the DAC charge fixed, -3 dBFS inputs drive
+       x3 to 843 against a bound of 1.
      - still open and listed
      - ``miss:test_second_review.py::test_full_scale_follows_dac_charge``
    * - 2
      - The extended-range correction needs the real integrator gains. The residue passes at
-       least integrators 2 and 3, so its scale moves as k squared, and with nominal k in the
+       least integrators 2 and 3, so its scale moves as g squared, and with nominal g in the
        filter the error at the top of the span is 1.8 times the residue. Ten bits need the
        scale to about 0.1%.
-     - 0.66^2 = 0.44 and 1.66^2 = 2.76 (the case rounds it to 2.8), and 2^-10 = 0.098%. In the
-       model at N = 25, with every gain at 0.66 of nominal, the 10-bit SQNR with the nominal
-       filter is 38.9 dB against 86.3 dB with the matched one and 97 dB at nominal.
+     - By hand, 0.66^2 = 0.44 and 1.66^2 = 2.76 (the case rounds it to 2.8), and 2^-10 =
+       0.098%. In the model study's first span table at N = 25, with every gain at g = 0.66,
+       the 10-bit SQNR is 38.8 dB with the nominal filter, 86.1 dB with the filter at g and
+       97.0 dB at nominal. The residue passes all three integrators in the model, and the
+       11 dB that the filter at g still loses is close to 20 log10(0.66^3) = -10.8 dB.
      - still open and listed
-     - ``model:sqnr_versus_bits``,
-       ``miss:test_second_review.py::test_extended_range_uses_measured_gain``
+     - ``miss:test_second_review.py::test_extended_range_uses_measured_gain``
    * - 3
      - ibias has no tolerance in the pin table. With ibias 20% low the weak-inversion pair
        loses gm, the loaded UGF at the slow corner falls from 3.8 MHz to about 3.0 MHz against
        3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
-     - gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to 3.07 MHz, under the
-       limit. The sink half is wrong for the built mirror, which sinks 14 uA, and 11.2 uA with
+     - In the pair study below, gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to
+       3.07 MHz, under the limit. The sink half is wrong for the built mirror, which sinks 14 uA, and 11.2 uA with
        ibias 20% low (row 11, ``test_sink_at_low_bias``).
      - not built yet
      - ``sizing:ota``,

@@ -6,10 +6,12 @@ import pytest
 from lualoopcells.model import check, design
 from lualoopcells.model.filters import (alpha_beta_gamma, cancellation_taps, er_gain, er_quantise, estimate,
                                         output_gain)
-from lualoopcells.model.loop import pulse_response, realise
+from lualoopcells.model.loop import pulse_response, realise, scale
 from lualoopcells.model.measures import slope_db, sqnr_db, state_peaks
 from lualoopcells.model.ntf import ModelError, out_of_band_gain, synthesise_ntf
-from lualoopcells.model.simulate import convert, held_sine
+from lualoopcells.model.simulate import conversion_peaks, convert, held_sine
+
+LARGEST = design.amplitude(design.MAX_INPUT_DBFS)
 
 
 @pytest.fixture(scope="module")
@@ -43,6 +45,19 @@ def test_out_of_band_gain_at_or_below_one_fails(obg):
 
 def test_out_of_band_gain_just_above_one_is_taken():
     assert out_of_band_gain(*synthesise_ntf(3, 1.01)) == pytest.approx(1.01, abs=1e-9)
+
+
+def test_bisection_needs_its_forty_steps():
+    # (1 - 2e-6) / 2^40 = 9.1e-13 is within the default 1e-12, and 2^39 leaves 1.8e-12
+    assert out_of_band_gain(*synthesise_ntf(3, 1.5, steps=40)) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(ModelError, match="bisection for the NTF cutoff"):
+        synthesise_ntf(3, 1.5, steps=39)
+
+
+def test_bisection_below_float_resolution_fails():
+    # the cutoff is near 0.3, where neighbouring floats lie 5.6e-17 apart
+    with pytest.raises(ModelError, match="did not narrow to 1e-20"):
+        synthesise_ntf(3, 1.5, tolerance=1e-20)
 
 
 def test_out_of_band_gain_refuses_garbled_ntf():
@@ -200,13 +215,98 @@ def test_floor_verdict_just_either_side():
     assert not check.sqnr_verdict(float("nan"))
 
 
-def test_x3_stays_inside_half_full_scale(loop):
-    peak = design.worst_inputs(loop, design.amplitude(design.MAX_INPUT_DBFS), 61, points=2001, edge_points=1000)[2]
-    assert peak <= design.FULL_SCALE / 2
-
-
 def test_sqnr_near_the_paper_at_n25(loop):
     assert check.sqnr_at(loop, 25, 0, conversions=2000) == pytest.approx(check.PAPER_SQNR_DB, abs=2.0)
+
+
+def test_conversion_peaks_follow_the_states(loop):
+    inputs = np.linspace(-LARGEST, LARGEST, 301)
+    states = convert(loop, inputs, 61).states
+    assert np.array_equal(conversion_peaks(loop, inputs, 61), np.abs(states).max(axis=1))
+
+
+# INDEPENDENT BOUND ON THE STATES
+@pytest.fixture(scope="module")
+def unscaled():
+    zeros, poles = design.ntf()
+    loop = realise(zeros, poles, tau=design.TAU)
+    return loop, design.worst_inputs(loop, LARGEST, design.SCALING_CYCLES)
+
+
+@pytest.fixture(scope="module")
+def nominal_grid(loop):
+    return check.grid_peaks(loop, LARGEST)
+
+
+def test_grid_finds_the_scaled_peak(nominal_grid):
+    peaks, worst = nominal_grid
+    # the step of 1.42e-6 lets x3 fall at most 1640 * 1.42e-6 = 0.0023 short of 0.9
+    assert 0.9 - 0.0024 <= peaks[2] <= design.FULL_SCALE / 2
+    assert check.x3_verdict(peaks[2])
+    assert 0.998 * LARGEST <= abs(worst[2]) <= LARGEST
+
+
+def test_scaling_puts_every_state_peak_at_the_target(nominal_grid):
+    """Each state peaks at the scaling's 0.9 of UFS/2 within 0.3%, the grid's own shortfall for x3."""
+    peaks, _ = nominal_grid
+    assert peaks == pytest.approx(np.full(3, design.PEAK_TARGET * design.FULL_SCALE / 2), rel=3e-3)
+
+
+@pytest.mark.parametrize("under_report", [1.2, 1.12])
+def test_grid_catches_a_scaling_search_that_under_reports(unscaled, under_report):
+    """A scaling from peaks 1.12 times too small puts x3 at 1.008 of UFS/2, just past the bound."""
+    loop, peaks = unscaled
+    faulty = scale(loop, peaks / under_report, design.PEAK_TARGET * design.FULL_SCALE / 2)
+    peak = check.grid_peaks(faulty, LARGEST)[0][2]
+    assert peak == pytest.approx(0.9 * under_report, rel=0.003)
+    assert not check.x3_verdict(peak)
+
+
+def test_grid_is_the_same_in_any_chunks(loop):
+    whole = check.grid_peaks(loop, LARGEST, points=201, chunk=201)
+    for chunk in (1, 7, 200):
+        assert np.array_equal(check.grid_peaks(loop, LARGEST, points=201, chunk=chunk)[0], whole[0])
+    inputs = np.linspace(-LARGEST, LARGEST, 201)
+    assert whole[0] == pytest.approx(conversion_peaks(loop, inputs, 61).max(axis=0), rel=1e-12)
+
+
+@pytest.mark.parametrize("first, last", [(0.7, 0.6), (0.6, 0.7)])
+def test_grid_keeps_the_larger_peak_in_either_order(monkeypatch, first, last):
+    def stub(loop, inputs, cycles):
+        x3 = np.where(inputs == -1.0, first, np.where(inputs == 1.0, last, 0.5))
+        return np.column_stack([x3 / 2, x3 / 2, x3])
+
+    monkeypatch.setattr(check, "conversion_peaks", stub)
+    peaks, worst = check.grid_peaks(None, 1.0, points=11, chunk=5)
+    assert peaks[2] == 0.7 and worst[2] == (-1.0 if first > last else 1.0)
+
+
+@pytest.mark.parametrize("settings", [{"points": 1}, {"points": 10.0}, {"chunk": 0}, {"largest": float("nan")},
+                                      {"largest": 0.0}])
+def test_grid_refuses_garbled_settings(loop, settings):
+    arguments = {"largest": LARGEST, "points": 11, "chunk": 5} | settings
+    with pytest.raises(ModelError):
+        check.grid_peaks(loop, **arguments)
+
+
+def test_grid_refuses_a_loop_that_runs_to_nan(loop):
+    with pytest.raises(ModelError, match="state peaks"):
+        check.grid_peaks(replace(loop, c=(np.nan, -0.5, -0.2)), LARGEST, points=11)
+
+
+def test_model_check_fails_when_the_grid_finds_x3_past_the_bound(monkeypatch, capsys):
+    monkeypatch.setattr(check, "grid_peaks", lambda loop, largest: (np.array([0.9, 0.9, 1.0001]), np.full(3, 0.7)))
+    assert check.main() == 1
+    assert "FAIL  x3_bound" in capsys.readouterr().out
+
+
+def test_model_check_fails_when_the_model_cannot_be_built(monkeypatch, capsys):
+    def broken():
+        raise ModelError("the bisection for the NTF cutoff did not narrow")
+
+    monkeypatch.setattr(check, "ntf", broken)
+    assert check.main() == 1
+    assert "FAIL  model: the bisection" in capsys.readouterr().out
 
 
 def test_held_sine_spreads_phases():

@@ -76,20 +76,20 @@ def loop():
 
 
 def test_full_scale_follows_dac_charge(loop):
-    """Second review, case 1: at 1/(R C) = 1.66 of nominal the input path and the integrators speed up,
-    while the SCR DAC's charge Cd*Vref does not follow R, so a -3 dBFS input must still leave x3 inside
-    +/-UFS/2."""
+    """Second review, case 1: at g = 1.66, 1/(R C) at 1.66 of nominal, the input path and the
+    integrators speed up, while the SCR DAC's charge Cd*Vref does not follow R, so a -3 dBFS input
+    must still leave x3 inside +/-UFS/2."""
     from lualoopcells.model.design import FULL_SCALE, MAX_INPUT_DBFS, amplitude
     from lualoopcells.model.simulate import convert, held_sine
 
-    k = 1.66
-    spread = loop.with_gain(k, dac_follows=False)
+    g = 1.66
+    spread = loop.with_gain(g, dac_follows=False)
     inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
     assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() <= FULL_SCALE / 2
 
 
 def test_extended_range_uses_measured_gain(loop):
-    """Second review, case 2: with every integrator at 0.66 of nominal gain, a stable corner of the
+    """Second review, case 2: with every integrator at g = 0.66 of nominal gain, a stable corner of the
     span, the 10-bit extended-range SQNR with the filter the chip would use stays within one bit
     (6 dB) of the nominal figure."""
     from lualoopcells.model.check import sqnr_at

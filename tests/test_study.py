@@ -15,10 +15,15 @@ def loop():
 
 # PREDICTION AND SLOPES
 def test_equation_41_against_a_hand_value(loop):
-    unit = replace(loop, b1=1.0, c=(-1.0, -1.0, -1.0))
-    # 20 log10(sqrt(3)/2 * 25^3 / 6) = 67.06 dB, less 6 dB of backoff
-    assert study.predicted_sqnr(unit, 25) == pytest.approx(20 * np.log10(np.sqrt(3) / 2 * 15625 / 6) - 6.0)
-    assert study.predicted_sqnr(unit, 25, bits=3) - study.predicted_sqnr(unit, 25) == pytest.approx(18.06)
+    unequal = replace(loop, b1=2.0, c=(-0.5, -0.4, -0.25))
+    # |b1 c1 c2 c3| = 0.1, so 20 log10(sqrt(3)/2 * 25^3 * 0.1 / 6) = 67.06 - 20 = 47.06 dB, less 6 dB of backoff
+    assert study.predicted_sqnr(unequal, 25) == pytest.approx(41.06, abs=0.005)
+    assert study.predicted_sqnr(unequal, 25, bits=3) - study.predicted_sqnr(unequal, 25) == pytest.approx(18.06)
+
+
+def test_cube_law_steps_against_hand_values():
+    # 60 log10(31/25) = 5.605 dB, 60 log10(48/31) = 11.393 dB and 60 log10(61/48) = 6.245 dB
+    assert study.cube_law_steps((25, 31, 48, 61)) == pytest.approx([5.605, 11.393, 6.245], abs=0.001)
 
 
 def test_bit_slopes_of_a_hand_row():
@@ -53,6 +58,15 @@ def test_about_six_db_per_step_of_n(loop):
     assert 5.0 <= grid[1, 0] - grid[0, 0] <= 7.0
 
 
+# GRID OF THE MODEL CHECK
+def test_grid_misses_no_more_than_slope_times_step(loop):
+    largest = design.amplitude(design.MAX_INPUT_DBFS)
+    for centre in (0.998636 * largest, -0.998636 * largest):
+        for points, step, bound, shortfall in study.grid_shortfalls(loop, centre, (100_001, 1_000_001), shifts=5):
+            assert step == pytest.approx(2 / (points - 1))
+            assert 0 < shortfall <= bound
+
+
 # SPAN
 def test_realised_ntf_at_nominal_gain_is_the_synthesised_one(loop):
     poles, obg = study.loop_gain_ntf(loop)
@@ -60,38 +74,51 @@ def test_realised_ntf_at_nominal_gain_is_the_synthesised_one(loop):
     assert np.sort_complex(poles) == pytest.approx(np.sort_complex(design.ntf()[1]), abs=1e-9)
 
 
-def test_out_of_band_gain_rises_with_k(loop):
+def test_out_of_band_gain_rises_with_g(loop):
     assert study.loop_gain_ntf(loop.with_gain(1.2))[1] > 1.5 > study.loop_gain_ntf(loop.with_gain(0.8))[1]
 
 
 def peaks(table):
-    return lambda k: table(round(k, 2))
+    return lambda g: table(round(g, 2))
 
 
 def test_edges_stop_just_past_the_bound():
-    table = lambda k: 0.9 if k <= 1.06 else 1.0001  # noqa: E731
+    table = lambda g: 0.9 if g <= 1.06 else 1.0001  # noqa: E731
     assert study.bounded_edges(peaks(table)) == (0.66, 1.06)
 
 
 def test_edges_take_a_peak_exactly_at_the_bound():
-    table = lambda k: 1.0 if k <= 1.07 else 3.0  # noqa: E731
+    table = lambda g: 1.0 if g <= 1.07 else 3.0  # noqa: E731
     assert study.bounded_edges(peaks(table)) == (0.66, 1.07)
 
 
 def test_edges_stop_at_the_first_miss_in_either_direction():
-    table = lambda k: 2.0 if k in (0.8, 1.1) else 0.5  # noqa: E731
+    table = lambda g: 2.0 if g in (0.8, 1.1) else 0.5  # noqa: E731
     assert study.bounded_edges(peaks(table)) == (0.81, 1.09)
 
 
 @pytest.mark.parametrize("peak", [1.5, float("nan"), None])
 def test_edges_refuse_a_nominal_miss_or_no_figure(peak):
     with pytest.raises(ModelError):
-        study.bounded_edges(lambda k: peak)
+        study.bounded_edges(lambda g: peak)
 
 
 def test_a_missing_figure_ends_the_range():
-    table = lambda k: None if k >= 1.03 else 0.5  # noqa: E731
+    table = lambda g: None if g >= 1.03 else 0.5  # noqa: E731
     assert study.bounded_edges(peaks(table))[1] == 1.02
+
+
+def test_scan_ends_within_its_steps():
+    # 66 steps of 0.01 take g from 1 to 1.66, and 34 to 0.66
+    assert study.bounded_edges(lambda g: 0.5, steps=66) == (0.66, 1.66)
+    with pytest.raises(ModelError, match="towards 1.66 in steps of 0.01 did not end within 65 steps"):
+        study.bounded_edges(lambda g: 0.5, steps=65)
+
+
+def test_scan_below_its_rounding_fails():
+    # g is rounded to 10 places, so a step of 1e-12 never moves it
+    with pytest.raises(ModelError, match="did not end within 1000 steps"):
+        study.bounded_edges(lambda g: 0.5, step=1e-12)
 
 
 @pytest.mark.parametrize("bounded, settings", [((0.66, 1.66), 1), ((0.66, 1.06), 2), ((0.66, 1.0), 3)])
@@ -105,6 +132,43 @@ def test_trim_refuses_a_range_it_cannot_use(bounded):
         study.trim_settings(bounded)
 
 
+def test_trim_steps_against_hand_values():
+    # two settings: 1.66 / 1.06 = 1.566 to 1.06 / 0.66 = 1.606; three: sqrt(1.566) = 1.251, and
+    # (1.66 / 0.66)^(1/3) = 1.360 leaves 1.06 / (0.66 * 1.360) - 1 = 18% at the top and each change
+    assert study.trim_steps((0.66, 1.06), 2) == pytest.approx((1.566, 1.606, 1.586), abs=0.001)
+    assert study.trim_steps((0.66, 1.06), 3) == pytest.approx((1.251, 1.606, 1.360), abs=0.001)
+
+
+def test_two_settings_just_either_side_of_covering():
+    # the two ends of r meet at 1.66 / high = high / 0.66, high = sqrt(1.66 * 0.66) = 1.0467
+    assert study.trim_steps((0.66, 1.047), 2)[0] <= study.trim_steps((0.66, 1.047), 2)[1]
+    with pytest.raises(ModelError, match="cannot bring"):
+        study.trim_steps((0.66, 1.046), 2)
+
+
+@pytest.mark.parametrize("bounded, settings", [((0.7, 1.06), 2), ((0.66, 0.66), 2), ((0.66, 1.06), 1),
+                                               ((0.66, 1.06), 2.5), ((0.66, 1.06), True)])
+def test_trim_steps_refuse_what_they_cannot_use(bounded, settings):
+    with pytest.raises(ModelError):
+        study.trim_steps(bounded, settings)
+
+
+def test_filter_at_g_matches_the_nominal_one_at_nominal_gain(loop):
+    row = study.span_row(loop, loop, 1.0, conversions=1000)
+    assert row.sqnr_b10_filter_at_g == row.sqnr_b10
+
+
+def test_filter_at_g_recovers_most_of_the_loss(loop):
+    # with the filter of the slow loop only the residue's shrink, 20 log10(0.66^3) = -10.8 dB, is left
+    row = study.span_row(loop, loop.with_gain(0.66), 0.66, conversions=1000)
+    assert row.sqnr_b10 < 45.0 < row.sqnr_b10_filter_at_g
+
+
+def test_x3_end_spread_takes_largest_and_rms(loop):
+    (largest, rms), = study.x3_end_spread(loop, cycles=(25,), conversions=1000)
+    assert 0 < rms < largest < design.FULL_SCALE / 2
+
+
 def test_x3_bounded_over_rc_span(loop):
-    """Every path at k = 0.66 and 1.66 of nominal, the in-use span of R*C: x3 within +/-UFS/2."""
-    assert all(study.x3_peak_at(loop, k) <= design.FULL_SCALE / 2 for k in study.SPAN_LIMITS)
+    """Every path at g = 0.66 and 1.66 of nominal, the in-use span of R*C: x3 within +/-UFS/2."""
+    assert all(study.x3_peak_at(loop, g) <= design.FULL_SCALE / 2 for g in study.SPAN_LIMITS)

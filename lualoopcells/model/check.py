@@ -2,12 +2,12 @@ import sys
 
 import numpy as np
 
-from .design import FULL_SCALE, MAX_INPUT_DBFS, OBG, amplitude, design, ntf, worst_inputs
+from .design import FULL_SCALE, MAX_INPUT_DBFS, OBG, amplitude, design, ntf
 from .filters import cancellation_taps, er_gain, estimate
 from .loop import loop_filter_response, pulse_response, target_response
-from .measures import sqnr_db
-from .ntf import OBG_TOLERANCE, out_of_band_gain
-from .simulate import convert, held_sine
+from .measures import finite_array, sqnr_db
+from .ntf import OBG_TOLERANCE, ModelError, out_of_band_gain
+from .simulate import conversion_peaks, convert, held_sine
 
 # LIMITS
 FILTER_TOLERANCE = 1e-9
@@ -15,6 +15,11 @@ PAPER_SQNR_DB = 50.0      # Fig. 6 of the extended-range paper, N = 25, B_ER = 0
 SQNR_FLOOR_DB = PAPER_SQNR_DB - 3.0
 FLOOR_PHRASE = "MODEL SQNR BELOW FLOOR"
 SQNR_CONVERSIONS = 4000
+
+# INPUT GRID
+BOUND_CYCLES = 61           # the longest conversion of the study
+GRID_INPUTS = 1_000_001     # a step of 2e-6 of the largest input, see grid_peaks
+GRID_CHUNK = 20_000
 
 
 def filter_deviation(loop, cycles, bits=0):
@@ -29,6 +34,38 @@ def realisation_deviation(loop, zeros, poles, samples=200):
     realised = loop_filter_response(loop, samples)
     target = target_response(zeros, poles, samples)
     return float(np.max(np.abs(realised - target) / np.abs(target)))
+
+
+def x3_slope(loop, cycles=BOUND_CYCLES):
+    """|b1 c1 c2 c3| N^3 / 6, the rise of x3(N) per unit of held input while the bitstream stays put."""
+    return float(abs(loop.b1 * np.prod(loop.c)) * cycles**3 / 6)
+
+
+def grid_peaks(loop, largest, cycles=BOUND_CYCLES, points=GRID_INPUTS, chunk=GRID_CHUNK):
+    """Largest |x1|, |x2|, |x3| over a uniform grid of held inputs from -largest to +largest, and
+    the input that gives each.
+
+    The grid shares nothing with the search that scales the loop. Between two changes of the
+    bitstream x3 moves with the input at x3_slope, and the worst input sits just below such a
+    change, so a step h finds the x3 peak to within x3_slope times h (model study).
+    """
+    if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+        raise ModelError(f"the grid of held inputs needs 2 points or more, not {points!r}")
+    if isinstance(chunk, bool) or not isinstance(chunk, int) or chunk < 1:
+        raise ModelError(f"the grid of held inputs runs in chunks of 1 input or more, not {chunk!r}")
+    if not np.isfinite(largest) or largest <= 0:
+        raise ModelError(f"the largest held input must be above 0, not {largest!r}")
+    peaks = np.full(3, -1.0)
+    worst = np.zeros(3)
+    for start in range(0, points, chunk):
+        index = np.arange(start, min(start + chunk, points))
+        inputs = -largest + 2 * largest * index / (points - 1)
+        chunk_peaks = finite_array(conversion_peaks(loop, inputs, cycles), "the state peaks")
+        rows = np.argmax(chunk_peaks, axis=0)
+        larger = chunk_peaks[rows, range(3)] > peaks
+        peaks[larger] = chunk_peaks[rows, range(3)][larger]
+        worst[larger] = inputs[rows][larger]
+    return peaks, worst
 
 
 def sqnr_at(loop, cycles, bits, dbfs=-6.0, conversions=SQNR_CONVERSIONS, phase=0.25):
@@ -59,6 +96,15 @@ def filter_verdict(deviation):
 
 
 def main():
+    try:
+        return run_checks()
+    except ModelError as error:
+        print(f"FAIL  model: {error}")
+        print("model check failed: the model could not be built or run")
+        return 1
+
+
+def run_checks():
     failures = []
 
     def report(name, passed, text):
@@ -74,9 +120,12 @@ def main():
     deviation = realisation_deviation(loop, zeros, poles)
     report("realisation", filter_verdict(deviation), f"sampled loop filter within {deviation:.2e} of 1/NTF - 1")
 
-    # a search on another grid than the one that scaled the loop
-    peak = float(worst_inputs(loop, amplitude(MAX_INPUT_DBFS), 61, points=3001, edge_points=3000)[2])
-    report("x3_bound", x3_verdict(peak), f"x3 peak {peak:.4f} up to {MAX_INPUT_DBFS} dBFS against UFS/2 = {FULL_SCALE / 2}")
+    largest = amplitude(MAX_INPUT_DBFS)
+    peaks, worst = grid_peaks(loop, largest)
+    report("x3_bound", x3_verdict(peaks[2]),
+           f"x3 peak {peaks[2]:.4f} at {abs(worst[2]) / largest:.4%} of the largest input, over {GRID_INPUTS} held "
+           f"inputs up to {MAX_INPUT_DBFS} dBFS and {BOUND_CYCLES} cycles, against UFS/2 = {FULL_SCALE / 2} "
+           f"(x1 {peaks[0]:.4f} at {abs(worst[0]) / largest:.4%}, x2 {peaks[1]:.4f} at {abs(worst[1]) / largest:.4%})")
 
     for cycles in (25, 61):
         deviation = filter_deviation(loop, cycles)

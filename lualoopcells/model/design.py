@@ -5,7 +5,7 @@ import numpy as np
 from .loop import realise, scale
 from .measures import finite_array
 from .ntf import synthesise_ntf
-from .simulate import convert
+from .simulate import conversion_peaks
 
 # DESIGN CHOICES
 ORDER = 3
@@ -33,7 +33,7 @@ def worst_inputs(loop, largest, cycles, points=4001, edge_points=2000, rounds=2,
     inputs = np.concatenate([np.linspace(-largest, largest, points), edge, -edge])
     step = 2 * largest / (points - 1)
     for _ in range(rounds + 1):
-        states = np.abs(finite_array(convert(loop, inputs, cycles).states, "the states")).max(axis=1)
+        states = finite_array(conversion_peaks(loop, inputs, cycles), "the state peaks")
         order = np.argsort(states, axis=0)[-keep:]
         chosen = np.unique(inputs[order.ravel()])
         peaks = states.max(axis=0)

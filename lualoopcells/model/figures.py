@@ -52,11 +52,11 @@ def x3_plot(loop, path):
 
 def span_plot(loop, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
-    for label, follows in (("every path scaled by k", True), ("DAC charge fixed by Cd", False)):
+    for label, follows in (("every path scaled by g", True), ("DAC charge fixed by Cd", False)):
         rows = span_table(loop, SPAN, dac_follows=follows)
-        axes.semilogy([row.k for row in rows], [row.x3_peak for row in rows], marker="o", label=label)
+        axes.semilogy([row.g for row in rows], [row.x3_peak for row in rows], marker="o", label=label)
     axes.axhline(FULL_SCALE / 2, color="black", linestyle="--", linewidth=1, label="UFS/2")
-    finish(figure, axes, path, "integrator gain k, relative to nominal",
+    finish(figure, axes, path, "integrator gain g = nominal R C / actual R C",
            "x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)", "x3 over the R*C span", grid="both")
 
 

@@ -24,14 +24,14 @@ class Realisation:
     b4: float
     tau: float
 
-    def with_gain(self, k, dac_follows=True):
-        """The same loop with every integrator's gain scaled by k.
+    def with_gain(self, g, dac_follows=True):
+        """The same loop with every integrator's gain scaled by g, the nominal R C over the actual one.
 
         With dac_follows False the SCR DAC's charge Cd Vref stays fixed while R moves, so the
-        input path scales by k and the DAC path does not.
+        input path scales by g and the DAC path does not.
         """
-        spread = replace(self, c=tuple(value * k for value in self.c))
-        return spread if dac_follows else replace(spread, a1=self.a1 / k)
+        spread = replace(self, c=tuple(value * g for value in self.c))
+        return spread if dac_follows else replace(spread, a1=self.a1 / g)
 
 
 def check_tau(tau):

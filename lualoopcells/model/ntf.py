@@ -3,6 +3,7 @@ from scipy import signal
 
 GRID_POINTS = 8192
 OBG_TOLERANCE = 1e-6
+BISECTION_STEPS = 60      # 40 halvings reach the default 1e-12
 
 
 class ModelError(ValueError):
@@ -20,8 +21,11 @@ def out_of_band_gain(zeros, poles, points=GRID_POINTS):
     return float(gain.max())
 
 
-def synthesise_ntf(order=3, obg=1.5, tolerance=1e-12):
-    """Zeros at dc and the poles of a maximally flat high-pass whose cutoff is set by bisection."""
+def synthesise_ntf(order=3, obg=1.5, tolerance=1e-12, steps=BISECTION_STEPS):
+    """Zeros at dc and the poles of a maximally flat high-pass whose cutoff is set by bisection.
+
+    The bisection stops once the cutoff is known to within tolerance and fails after steps halvings.
+    """
     if isinstance(order, bool) or not isinstance(order, int) or order < 1:
         raise ModelError(f"the NTF order must be a whole number of 1 or more, not {order!r}")
     if not np.isfinite(obg) or obg <= 1:
@@ -35,12 +39,17 @@ def synthesise_ntf(order=3, obg=1.5, tolerance=1e-12):
     low, high = 1e-6, 1 - 1e-6
     if not gain_at(low)[0] < obg < gain_at(high)[0]:
         raise ModelError(f"no maximally flat NTF of order {order} reaches an out-of-band gain of {obg}")
-    while high - low > tolerance:
+    for _ in range(steps):
         middle = (low + high) / 2
         if gain_at(middle)[0] < obg:
             low = middle
         else:
             high = middle
+        if high - low <= tolerance:
+            break
+    else:
+        raise ModelError(f"the bisection for the NTF cutoff did not narrow to {tolerance} in {steps} steps "
+                         f"(it stopped at {high - low:.3g})")
     _, poles = gain_at((low + high) / 2)
     return zeros, np.sort_complex(poles)
 

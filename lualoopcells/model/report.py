@@ -1,6 +1,6 @@
 import sys
 
-from .design import FS_HZ, coefficient_rows, design, first_integrator_gain
+from .design import FS_HZ, coefficient_rows, design, first_integrator_gain, ntf
 
 
 def coefficient_table(loop):
@@ -11,7 +11,13 @@ def coefficient_table(loop):
     return "\n".join(lines)
 
 
+def pole_text(poles):
+    """The NTF's poles to four places, as the model note quotes them."""
+    return ", ".join(f"{pole.real:.4f}" if pole.imag == 0 else f"{pole.real:.4f}{pole.imag:+.4f}j" for pole in poles)
+
+
 def main():
+    print(f"NTF poles: {pole_text(ntf()[1])}\n")
     print(coefficient_table(design()))
     return 0
 

@@ -22,24 +22,53 @@ def check_cycles(cycles):
     return int(cycles)
 
 
-def convert(loop, inputs, cycles):
-    """Run every conversion of the held inputs from reset for N cycles, all at once."""
-    cycles = check_cycles(cycles)
+def check_inputs(inputs):
     inputs = np.atleast_1d(np.asarray(inputs, dtype=float))
     if inputs.ndim != 1 or inputs.size == 0 or not np.all(np.isfinite(inputs)):
         raise ModelError("the held inputs must be a non-empty list of finite numbers")
+    return inputs
+
+
+def clock(loop, inputs, cycles):
+    """Yield v(n) and x(n + 1), the states one row each, for n = 0 .. N-1 from reset.
+
+    The states are kept as three rows across the inputs, because the 3 by 3 update is much
+    faster that way round than with one row per input.
+    """
     matrices = cycle_matrices(loop)
     d = np.array(loop.d)
-    state = np.zeros((inputs.size, 3))
-    states = [state]
-    bits = []
+    drive = np.outer(matrices.from_input, inputs)
+    dac = matrices.from_dac[:, None]
+    state = np.zeros((3, inputs.size))
     for _ in range(cycles):
-        y = state @ d + loop.b4 * inputs
-        v = np.where(y >= 0, 1.0, -1.0)
-        state = state @ matrices.step.T + np.outer(inputs, matrices.from_input) + np.outer(v, matrices.from_dac)
+        v = np.where(d @ state + loop.b4 * inputs >= 0, 1.0, -1.0)
+        state = matrices.step @ state + drive + dac * v
+        yield v, state
+
+
+def convert(loop, inputs, cycles):
+    """Run every conversion of the held inputs from reset for N cycles, all at once."""
+    cycles = check_cycles(cycles)
+    inputs = check_inputs(inputs)
+    bits = []
+    states = [np.zeros((3, inputs.size))]
+    for v, state in clock(loop, inputs, cycles):
         bits.append(v)
         states.append(state)
-    return Conversions(np.array(bits).T, np.stack(states, axis=1))
+    return Conversions(np.array(bits).T, np.stack(states).transpose(2, 0, 1))
+
+
+def conversion_peaks(loop, inputs, cycles):
+    """Largest |x1|, |x2|, |x3| of each held input over its N cycles, one row per input.
+
+    The same run as convert, without keeping every state, for searches over many inputs.
+    """
+    cycles = check_cycles(cycles)
+    inputs = check_inputs(inputs)
+    peaks = np.zeros((3, inputs.size))
+    for _, state in clock(loop, inputs, cycles):
+        np.maximum(peaks, np.abs(state), out=peaks)
+    return peaks.T
 
 
 def held_sine(amplitude, conversions, phase=0.0):
