@@ -58,39 +58,39 @@ def test_kit_without_sky130_generators_is_refused(tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_made_up_kit_with_only_a_magicrc_is_refused(tmp_path, monkeypatch):
-    made_up_kit(tmp_path, "madeup", [])
+def test_nokit_with_only_a_magicrc_is_refused(tmp_path, monkeypatch):
+    made_up_kit(tmp_path, "nokit", [])
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match=f"lacks the device generator {NFET}"):
-        find_kit("madeup")
+        find_kit("nokit")
 
 
-def test_made_up_kit_with_every_generator_passes(tmp_path, monkeypatch):
-    made_up_kit(tmp_path, "madeup", every_procedure())
+def test_nokit_with_every_generator_passes(tmp_path, monkeypatch):
+    made_up_kit(tmp_path, "nokit", every_procedure())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    assert find_kit("madeup").name == "madeup"
+    assert find_kit("nokit").name == "nokit"
 
 
-def test_made_up_kit_without_one_draw_procedure_is_refused(tmp_path, monkeypatch):
-    made_up_kit(tmp_path, "madeup", [name for name in every_procedure() if name != f"{NFET}_draw"])
+def test_nokit_without_one_draw_procedure_is_refused(tmp_path, monkeypatch):
+    made_up_kit(tmp_path, "nokit", [name for name in every_procedure() if name != f"{NFET}_draw"])
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match=f"defines {NFET}_draw$"):
-        find_kit("madeup")
+        find_kit("nokit")
 
 
 def test_garbled_kit_tcl_is_refused(tmp_path, monkeypatch):
-    magic_dir = made_up_kit(tmp_path, "madeup", [])
-    (magic_dir / "madeup.tcl").write_bytes(bytes(range(256)) * 8)
+    magic_dir = made_up_kit(tmp_path, "nokit", [])
+    (magic_dir / "nokit.tcl").write_bytes(bytes(range(256)) * 8)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match=NFET):
-        find_kit("madeup")
+        find_kit("nokit")
 
 
 def test_pdk_sets_the_default_kit(tmp_path, monkeypatch):
-    made_up_kit(tmp_path, "madeup", every_procedure())
+    made_up_kit(tmp_path, "nokit", every_procedure())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setenv("PDK", "madeup")
-    assert find_kit().name == "madeup"
+    monkeypatch.setenv("PDK", "nokit")
+    assert find_kit().name == "nokit"
     monkeypatch.delenv("PDK")
     with pytest.raises(KitError, match="kit 'sky130A'"):
         find_kit()
