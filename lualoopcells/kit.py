@@ -6,7 +6,8 @@ from pathlib import Path
 DEFAULT_KIT = "sky130A"
 
 # DEVICE GENERATORS THE PRIMITIVES PLACE
-GENERATORS = ("sky130::sky130_fd_pr__nfet_01v8",)
+NFET_GENERATOR = "sky130::sky130_fd_pr__nfet_01v8"
+GENERATORS = (NFET_GENERATOR,)
 
 # Magic's gencell calls these procedures of every generator, and only the conversion one is optional.
 GENCELL_PROCEDURES = ("defaults", "check", "draw")

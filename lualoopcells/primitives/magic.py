@@ -2,6 +2,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from ..kit import NFET_GENERATOR
+
 GRID = 0.005  # Magic's internal unit on sky130A (magscale 1 2)
 
 
@@ -36,7 +38,7 @@ class MagicScript:
         """Place a kit nfet with its bounding box centred on (x, y), which is the gate's centre."""
         words = " ".join(f"{key} {value}" for key, value in params.items())
         self.add("box values 0 0 0 0")
-        self.add(f"magic::gencell sky130::sky130_fd_pr__nfet_01v8 {name} {words}")
+        self.add(f"magic::gencell {NFET_GENERATOR} {name} {words}")
         self.add(f"select cell {name}")
         self.add(f"place_centred {snap(x)} {snap(y)}")
 
