@@ -11,7 +11,7 @@ export MPLBACKEND := Agg
 export OPENBLAS_NUM_THREADS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean check-model model-study
+.PHONY: all layouts test signoff venv clean check-model model-study sizing
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -45,6 +45,9 @@ clean:
 # The model check needs the environment but must not reinstall it in a sign-off copy.
 check-model: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.check
+
+sizing: | $(VENV)/.installed
+	$(VENV_PY) -m lualoopcells.sizing.opamp
 
 model-study: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.study

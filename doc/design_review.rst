@@ -2,11 +2,14 @@ Design review
 =============
 
 The integrator is a single-ended active-RC stage around a two-stage Miller op-amp with an NMOS
-input pair. Only two of its cells exist so far: ``input_pair`` (M1 and M2, 40/2 um each, four
-fingers per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 1.5/2, M5 tail
-6/2 and M7 sink 14/2, interdigitated with dummies). The behavioural model of the modulator and the
-integrators' component values exist as well, but the op-amp is not sized and there is no bench
-yet, so a finding whose part is not built names the row of ``signoff/pending`` that holds it.
+input pair. Two of its cells are laid out: ``input_pair`` (M1 and M2, 40/2 um each, four fingers
+per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 2/2, M5 tail 5/2 and M7
+sink 10/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), the reset switch
+and the integrator have schematics, the op-amp has its hand sizing (``make sizing``), and the loop
+and supply benches judge the schematics at every corner. The behavioural model of the modulator
+and the integrators' component values exist as well. A finding whose part is not built names the
+row of ``signoff/pending`` that holds it. "Op-amp" (doc/opamp.md) gives the sizing and its
+figures.
 
 Findings on the plan
 --------------------
@@ -46,20 +49,28 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - high
      - Pair devices of 80 um2, mirror L of 3 um or more, flicker computed from the kit's
        parameters.
-     - The built ``input_pair`` is 80 um2 per device. The flicker check waits on ``sizing:ota``
-       and ``bench:noise``.
+     - The built ``input_pair`` is 80 um2 per device. ``make sizing`` computes the flicker from
+       the kit's NOIA and EF and holds the input total at 22.2 uV against 30 uV at the slow
+       corner (check 1). The hand density is held against a .noise look-up at 10 Hz within 25%
+       in the command and in ``test_hand_flicker_against_noise_analysis``. The noise bench
+       waits on ``bench:noise``.
    * - 4
      - The PMOS mirror's VSG is 1.05 to 1.25 V, so at the slow corner the pair keeps only 0.25 to
        0.3 V of VDS, not 0.7 V.
      - medium
      - Headroom computed from the kit at every corner and held at 0.18 V or more.
-     - None yet. ``sizing:ota``. The pair study below reads 0.28 V at 3 uA.
+     - ``make sizing``, check 2: the pair keeps 0.377 V at the slow corner, 0.408 V at the
+       typical and 0.466 V at the fast, with ibias 1.2 uA. Tests just inside and past 0.18 V
+       are in ``tests/test_opamp_sizing.py``.
    * - 5
      - The integrate-mode loop gain crosses 0 dB twice. A first-crossing measure from 1 Hz finds
        the rising one and fails the UGF row for a measurement reason.
      - medium
      - The bench measures the falling crossing.
-     - None yet. ``bench:loop``, with a test on both crossings in both orders.
+     - The loop bench takes the first falling crossing. ``tests/test_benches.py`` holds the
+       measure against made-up loop gains that rise first and fall first
+       (``test_rising_crossing_first_gives_the_falling_one``,
+       ``test_falling_crossing_first_gives_the_falling_one``).
    * - 6
      - A second stage sized for a pole at 3 GBW puts M6 0.25 to 0.33 V off the mirror's VSG, 2 to
        3 mV of systematic offset, and 3 or more of 40 samples then miss 5 mV with probability 0.2
@@ -67,8 +78,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - high
      - M6 at the mirror's current density. Systematic offset plus 2.3 sigma held within 5 mV at
        the slow corner.
-     - The built ``input_pair`` is common-centroid with dummies. The offset check waits on
-       ``sizing:ota`` and ``bench:mismatch``.
+     - The built ``input_pair`` is common-centroid with dummies. ``make sizing``, check 3: M6
+       has four times M4's units, as 2 M7/M5 asks, and abs(systematic) + 2.3 sigma is 4.18 mV
+       at the slow corner. The mismatch bench waits on ``bench:mismatch``.
    * - 7
      - With M6 matched, the second pole sits near 2 GBW and the phase margin rests on Rz. At the
        slow corner Rz falls about 12% in silicon while 1/gm6 rises, and Rz = 1/gm6 gives 58 to
@@ -76,16 +88,21 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - medium
      - Rz near 1.5/gm6, margin budgeted at the slow corner with the drift applied by hand, MOS
        nulling resistor as the alternative.
-     - None yet. ``sizing:ota``, ``bench:loop``.
+     - ``make sizing``, check 4: 65.5 deg at the slow corner and ibias 1.2 uA with Rz at 0.88
+       of its 36 kohm. Rz is 2.3/gm6 there, not 1.5/gm6, because the output's 1.33 pF against
+       Cc's 0.9 pF moves the second pole ("Op-amp", Choices). A MOS in triode was tried and
+       lost the margin at the slow corner. On the loop bench the worst phase margin is
+       62.3 deg (fast corner, ibias 1.8 uA).
    * - 8
      - The SCR DAC's peak current (about 10*Vref/R) flows through C into the op-amp output. With
        a reference near VDD/2 it exceeds the sink and M6 cuts off on every pulse.
      - medium
      - Vref = 0.4 V (UFS 0.8 V peak to peak). The sink must be at least twice the peak plus the
-       load current, 9.5 uA.
-     - The component values give a 4 uA peak for R1 = 1 Mohm (``tests/test_passives.py``),
-       and the built ``current_mirror`` sinks about 14 uA (row 11). The check on the op-amp
-       waits on ``sizing:ota`` and ``bench:step``.
+       load current.
+     - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need 4.7 uA.
+       ``make sizing``, check 5: M7 sinks 6.1 uA at the worst corner with ibias 1.2 uA, and
+       ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The pulse itself waits
+       on ``bench:step``.
    * - 9
      - The stretch modulator row has no corner list, so every sign-off pass runs the
        transistor-level modulator at three corners, and CI had no time for it.
@@ -99,16 +116,16 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - low
      - The model keeps that load at 300 kohm or more.
      - The component values put R2 in parallel with Rff1 at 667 kohm, and a test holds the
-       rule at 300 kohm (``tests/test_passives.py``). The gain with that load waits on
-       ``bench:loop``.
+       rule at 300 kohm (``tests/test_passives.py``). With that load the loop bench gives
+       67.0 dB at the slow corner and ibias 1.2 uA, on the schematic.
    * - 11
      - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
        14 uA into the second stage, not the 10 uA the plan uses for the sink check.
      - low
-     - None in the cells. They keep the plan's sizes, which leave the sink at 11.2 uA with ibias
-       20% low, above the 9.5 uA need. The mirror then draws 1.5 + 6 + 14 = 21.5 uA of the
-       30 uA row before the bias reference, and the sizing settles that budget.
-     - None yet. ``sizing:ota``.
+     - The op-amp sizing set the mirror to 4, 10 and 20 units of 0.5/2 um, a tail of 2.5 ibias
+       and a sink of 5 ibias, and R1 to 2 Mohm, which halves the sink's need.
+     - ``make sizing`` gives 15.4 uA with ibias 1.8 uA at the slow corner, and the supply bench
+       on the schematic the same (``supply_current_high_bias``).
 
 Second review
 -------------
@@ -156,15 +173,17 @@ failing run is kept as a test in ``tests/test_second_review.py`` and listed as a
        loses gm, the loaded UGF at the slow corner falls from 3.8 MHz to about 3.0 MHz against
        3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
      - In the pair study below, gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to
-       3.07 MHz, under the limit. The sink half is wrong for the built mirror, which sinks 14 uA, and 11.2 uA with
-       ibias 20% low (row 11, ``test_sink_at_low_bias``).
-     - not built yet
-     - ``sizing:ota``,
-       ``miss:test_second_review.py::test_ugf_at_low_bias``
+       3.07 MHz, under the limit. The op-amp was then sized at 1.2 uA. The loop bench on the
+       integrator's schematic gives 3.65 MHz at the slow corner and 1.2 uA
+       (``test_ugf_at_low_bias``, which now passes), and M7 sinks 6.1 uA against a need of
+       4.7 uA (``test_sink_at_low_bias``).
+     - met on the schematic
+     - ``integrator:spec:dc_gain_low_bias``, ``integrator:spec:unity_gain_frequency_low_bias``
+       and ``integrator:spec:phase_margin_low_bias``, until the layout exists
 
 Note that the UGF projection scales only gm1. With ibias low the second stage also runs 20% lower,
-which moves the second pole down, so the phase margin at low bias must be read from the loop bench
-(``bench:loop``).
+which moves the second pole down. The loop bench reads the phase margin at 1.2 uA: 63.7 deg at
+the fast corner is the lowest, against 55 deg.
 
 Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
 Continuous-Time Incremental Sigma-Delta ADCs With Extended Range" does in Section V-C, because
@@ -180,8 +199,10 @@ The deck ``doc/studies/pair_gm_bias.spice`` holds one pair device (nfet_01v8, W 
 four fingers) at the ``ss`` section of the combined library and 125 C. The gate is at vcm = 0.81 V,
 the drain at 0.55 V (VDD = 1.62 V less the mirror's 1.07 V VSG) and the body at vss. A current
 source from the source node to vss sets the drain current. It runs alone with ``ngspice -b`` once
-``PDK_ROOT`` and ``PDK`` are set, and ``tests/test_second_review.py`` runs it in the test suite. The UGF column is 3.8 MHz scaled by gm, and the sink column is
-14 uA scaled by ibias.
+``PDK_ROOT`` and ``PDK`` are set, and ``tests/test_second_review.py`` runs it in the test suite.
+The UGF column is 3.8 MHz scaled by gm, and the sink column is 14 uA scaled by ibias. The study
+keeps the plan's tail of 4 ibias and sink of 14 uA at 1.5 uA, which the op-amp sizing has since
+replaced.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +238,31 @@ source from the source node to vss sets the drain current. It runs alone with ``
 
 The gm/Id of 18/V matches the plan's figure at 125 C. It falls only 2% over the range, so gm
 follows the current almost in proportion.
+
+Review of the trim and calibration plan
+---------------------------------------
+
+Findings 11 to 14 of that review belong to the R1 trim, which is not built yet. Finding 15 is
+the bias tolerance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - With ibias 20% low the weak-inversion pair loses 20% of gm, and the slow-corner UGF falls
+       from about 3.8 to 3.0 MHz against 3.2 MHz. Rz gm6 falls too, which moves the zero.
+     - high
+     - The op-amp is sized at 1.2 uA for gain, UGF, phase margin, Rz and the sink, and at
+       1.8 uA for the supply current. Project rows at 1.2 uA and 1.8 uA hold the loop and
+       supply figures against the same limits.
+     - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz by hand at the slow corner) and the
+       supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.65 MHz,
+       67.0 dB and 63.7 deg at worst with ibias 1.2 uA, and 62.3 deg at 1.8 uA
+       (``signoff run signoff/integrator.toml --only spec -v``). The rows stay listed as
+       ``integrator:spec:*_low_bias`` and ``*_high_bias`` until the layout exists.

@@ -1,17 +1,30 @@
 import argparse
 import sys
+from pathlib import Path
 
+from . import benches
+from .cells import integrator, ota, reset_switch
+from .cells.schematic import write as write_schematic
 from .kit import KitError, find_kit
 from .primitives import current_mirror, input_pair
 from .primitives.cells import view_paths
 from .primitives.record import RecordError
 from .primitives.magic import MagicError
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
+from .sizing.passives import SizingError
+from .sizing.switches import RESET_SWITCH
 
 # name: (primitive, its record check, record)
 CELLS = {
     "input_pair": (input_pair.input_pair, input_pair.check, INPUT_PAIR),
     "current_mirror": (current_mirror.current_mirror, current_mirror.check, CURRENT_MIRROR),
+}
+
+# name: schematic writer, for cells with no layout yet
+SCHEMATICS = {
+    "ota": lambda: ota.netlist(ota.load_record()),
+    "reset_switch": lambda: reset_switch.netlist(RESET_SWITCH),
+    "integrator": integrator.netlist,
 }
 
 
@@ -26,7 +39,8 @@ def main(argv=None):
     parser.add_argument("out_dir", nargs="?", default="build", metavar="OUTPUT_FOLDER",
                         help="folder that receives gds/, spice/ and Magic's work in mag/ (default: build)")
     parser.add_argument("--kit", help="process kit under $PDK_ROOT (default: $PDK, else sky130A)")
-    parser.add_argument("--cell", action="append", choices=sorted(CELLS), help="only this cell (repeatable)")
+    parser.add_argument("--cell", action="append", choices=sorted({**CELLS, **SCHEMATICS}),
+                        help="only this cell (repeatable); cells with no layout yet and the benches are written on every run")
     options = parser.parse_args(argv)
 
     # KIT AND EVERY RECORD
@@ -45,11 +59,18 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             remove_views(options.out_dir, name)
             bad.append(name)
+    for name, check in (("ota", lambda: ota.check(ota.load_record())), ("reset_switch", lambda: reset_switch.check(RESET_SWITCH))):
+        try:
+            check()
+        except RecordError as error:
+            print(f"error: {error}", file=sys.stderr)
+            (Path(options.out_dir) / "spice" / f"{name}.spice").unlink(missing_ok=True)
+            bad.append(name)
     if bad:
         return 1
 
     # DRAWING
-    for name in options.cell or CELLS:
+    for name in [name for name in options.cell or CELLS if name in CELLS]:
         primitive, _, record = CELLS[name]
         remove_views(options.out_dir, name)
         try:
@@ -58,6 +79,18 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         print(f"{name}: {drawn.gds} {drawn.spice}")
+
+    # SCHEMATICS AND BENCHES
+    for name, netlist in SCHEMATICS.items():
+        path = Path(options.out_dir) / "spice" / f"{name}.spice"
+        path.unlink(missing_ok=True)
+        try:
+            print(f"{name}: {write_schematic(options.out_dir, name, netlist())}")
+        except (RecordError, SizingError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+    for path in benches.write(options.out_dir):
+        print(f"bench: {path}")
     return 0
 
 

@@ -31,8 +31,10 @@ def test_clock_period():
 
 
 def test_first_time_constant(loop, values):
-    assert values.r[0] == 1e6
+    assert values.r[0] == 2e6
     assert values.r[0] * values.c[0] == pytest.approx(TS / abs(loop.b1 * loop.c[0]), rel=1e-12)
+    assert values.c[0] == pytest.approx(3.234e-12, rel=1e-3)
+    assert length_for(values.r[0]) == 634.0
 
 
 def test_shaped_time_constants(loop, values):
@@ -79,7 +81,7 @@ def test_first_load(values):
 
 def test_small_next_resistor_breaks_the_load(loop):
     # 400 kohm parallel 1 Mohm is 286 kohm
-    values = integrator_values(loop, r=(1e6, 400e3, 2e6))
+    values = integrator_values(loop, r=(2e6, 400e3, 2e6))
     with pytest.raises(SizingError):
         check_load(first_load(values)[0])
 
@@ -90,7 +92,10 @@ def test_dac_charge_and_peak(loop, values):
     assert values.dac_c * VREF == pytest.approx(VREF * TS / values.r[0], rel=1e-12)
     assert values.dac_r * values.dac_c == pytest.approx(loop.tau * TS, rel=1e-12)
     assert values.dac_peak == pytest.approx(10 * VREF / values.r[0], rel=1e-12)
-    assert values.dac_peak == pytest.approx(4e-6, rel=1e-12)
+    assert values.dac_peak == pytest.approx(2e-6, rel=1e-12)
+    assert values.dac_c == pytest.approx(1.5625e-12, rel=1e-12)
+    assert values.dac_r == pytest.approx(200e3, rel=1e-12)
+    assert length_for(values.dac_r) == 63.4
 
 
 # BAD INPUTS

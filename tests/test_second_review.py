@@ -11,7 +11,7 @@ from lualoopcells.sizing.first_cells import CURRENT_MIRROR
 
 STUDY = Path(__file__).resolve().parents[1] / "doc" / "studies" / "pair_gm_bias.spice"
 UGF_MIN_HZ = 3.2e6            # unity_gain_frequency row
-SINK_NEED_A = 2 * 4e-6 + 1.5e-6   # twice the DAC peak plus the resistive load
+OUTPUT_SWING_V = 0.45         # integrator output about vcm
 IBIAS_A = 1.5e-6
 IBIAS_LOW = 0.8               # ibias tolerance taken for the case: 20% low
 COLUMNS = ("index", "sweep", "current", "gm", "gm_over_id", "vds", "ugf", "sink")
@@ -45,15 +45,23 @@ def test_study_sweeps_the_bias(study):
     assert all(17.0 < row["gm_over_id"] < 19.5 for row in study)
 
 
-def test_ugf_at_low_bias(study):
-    """Second review, case 3: the plan's 3.8 MHz slow-corner UGF scaled by the pair's gm at ibias 20% low."""
-    assert study[0]["ugf"] >= UGF_MIN_HZ
+def test_ugf_at_low_bias(tmp_path):
+    """Second review, case 3: the loop bench on the integrator's schematic at the slow corner, ibias 20% low."""
+    from lualoopcells import benches, spice
+
+    log = benches.run_alone("loop", "slow", tmp_path, ibias=IBIAS_LOW * IBIAS_A)
+    assert spice.figures(log, ["ugf_hz"])["ugf_hz"] >= UGF_MIN_HZ
 
 
 def test_sink_at_low_bias():
+    from lualoopcells.model.design import design
+    from lualoopcells.sizing.passives import first_load, integrator_values
+
+    values = integrator_values(design())
+    need = 2 * values.dac_peak + OUTPUT_SWING_V / first_load(values)[0]
     devices = {device.name: device for device in mirror_module.devices(CURRENT_MIRROR)}
     sink = IBIAS_LOW * IBIAS_A * devices["M7"].w / devices["M8"].w
-    assert sink >= SINK_NEED_A
+    assert sink >= need
 
 
 def test_table_parser_refuses_short_output():

@@ -6,13 +6,12 @@ INPUT_PAIR = {
 }
 
 # NMOS BIAS MIRROR
-# M8 takes ibias = 1.5 uA; M5 (6/2) gives the pair 3 uA a side and M7 (14/2) sinks 14 uA.
-# 0.5 um is the largest unit that sets all three widths exactly. M8's odd count puts its last
-# unit at the centre of the row with its source on the left, so two of M8's three units face
-# one way and one the other, where M5 and M7 split 6 to 6 and 14 to 14. The op-amp sizing
-# decides whether M8 moves to an even count.
+# M8 takes ibias; M5 gives the pair 2.5 ibias and M7 sinks 5 ibias (3 and 6 uA at ibias = 1.2 uA).
+# The op-amp sizing moved the counts from 3, 12 and 28: the old M7 drew 14 uA at the nominal bias,
+# twice what the 2 uA DAC peak of R1 = 2 Mohm needs, and the smaller tail lets a 0.9 pF Cc set the
+# UGF. Every count is now even, so each device faces both ways equally.
 CURRENT_MIRROR = {
     "unit_w": 0.5,
     "l": 2.0,
-    "units": {"M8": 3, "M5": 12, "M7": 28},
+    "units": {"M8": 4, "M5": 10, "M7": 20},
 }

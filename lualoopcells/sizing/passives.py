@@ -34,7 +34,9 @@ MIM_CORNER = MIM_AREA * MIM_GROWTH ** 2     # F
 
 # DESIGN CHOICES
 VREF = 0.4                      # V around vcm, UFS 0.8 V peak to peak
-R1 = 1e6                        # sets the input thermal noise
+# R1 is 2 Mohm, not 1 Mohm, to halve the SCR DAC's peak current and the op-amp sink it needs, and
+# to halve C1 and Cd. Its noise rises to 13.3 uV at 125 C, and the input total stays near 23 uV.
+R1 = 2e6                        # sets the input thermal noise
 R2 = R3 = 2e6                   # noise shaped by the loop, so a larger R saves MiM area
 RFF1 = 1e6                      # sets the summer's scale Rs
 LOAD_MIN = 300e3                # first integrator's resistive load, for 60 dB of DC gain at ss

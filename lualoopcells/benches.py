@@ -1,0 +1,97 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import spice
+from .cells import integrator, ota, reset_switch, schematic
+from .primitives import current_mirror, input_pair
+from .primitives.cells import render_schematic
+from .sizing import passives
+from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
+from .sizing.switches import RESET_SWITCH
+
+BENCHES = ("loop", "supply")
+IBIAS_A = 1.5e-6
+# cells whose schematics a deck run outside sign-off includes
+CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "integrator")
+
+
+def values(table=None):
+    table = table or integrator.values()
+    loaded = passives.integrator_values(passives.design())
+    return {
+        "r1_length": table["r1_length"],
+        "c1": table["c1"],
+        "r2_length": passives.length_for(loaded.r[1]),
+        "rff1_length": passives.length_for(loaded.summer_resistor("Rff1").ohms),
+        "wiring_c": passives.WIRING_C,
+        "ibias": IBIAS_A,
+    }
+
+
+def render(name, header="", table=None, **overrides):
+    """A bench deck. Sign-off's copy has no header; a deck run alone gets models, corner and cells."""
+    if name not in BENCHES:
+        raise ValueError(f"no bench named {name}; the benches are {', '.join(BENCHES)}")
+    return schematic.render(f"benches/{name}.sp.j2", header=header, **dict(values(table), **overrides))
+
+
+def schematics(table=None):
+    """Every cell's schematic, without drawing a layout."""
+    return {
+        "input_pair": render_schematic(input_pair.CELL, input_pair.PINS, input_pair.devices(INPUT_PAIR)),
+        "current_mirror": render_schematic(current_mirror.CELL, current_mirror.PINS, current_mirror.devices(CURRENT_MIRROR)),
+        "ota": ota.netlist(ota.load_record()),
+        "reset_switch": reset_switch.netlist(RESET_SWITCH),
+        "integrator": integrator.netlist(table),
+    }
+
+
+def run_alone(name, corner, folder, kit_root=None, **parameters):
+    """Run a bench outside sign-off at one of the specification's corners; returns the log."""
+    kit_root = kit_root or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    folder = Path(folder)
+    table = integrator.values()
+    includes = []
+    for cell, text in schematics(table).items():
+        path = folder / f"{cell}.spice"
+        folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        includes.append(f".include {path.resolve()}")
+    header = spice.header(spice.corners()[corner], kit_root) + "\n".join(includes)
+    return spice.run(render(name, header=header, table=table, **parameters), folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m lualoopcells.benches", description="Run one bench on the schematics, outside sign-off.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--corner", default="typical")
+    parser.add_argument("--ibias", type=float, default=IBIAS_A)
+    parser.add_argument("--folder", default="build/bench_runs")
+    options = parser.parse_args(argv)
+    try:
+        log = run_alone(options.bench, options.corner, Path(options.folder) / f"{options.bench}_{options.corner}",
+                        ibias=options.ibias)
+    except (spice.SpiceError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in log.splitlines():
+        if spice.VALUE.match(line):
+            print(line.strip())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
+
+
+def write(out_dir, table=None):
+    folder = Path(out_dir) / "benches"
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name in BENCHES:
+        path = folder / f"{name}.sp"
+        path.write_text(render(name, table=table))
+        paths.append(path)
+    return paths

@@ -1,0 +1,124 @@
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "integrator.limits.toml"
+LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+
+# ngspice start-up, as the kit's spinit asks: BSIM compatibility with nf and W, one thread
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str = "typ"     # res and cap move together on this kit
+
+
+def corners(limits=LIMITS):
+    """The specification's corners, in its order."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners from {limits}: {error}") from error
+    found = []
+    for entry in table.get("corner", []):
+        res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+        if res != cap:
+            raise SpiceError(f"corner {entry.get('name')}: res {res} and cap {cap} must move together on sky130")
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), res))
+        except KeyError as error:
+            raise SpiceError(f"corner {entry.get('name', '?')} has no {error.args[0]}") from None
+    if not found:
+        raise SpiceError(f"{limits} names no corner")
+    return {corner.name: corner for corner in found}
+
+
+def library(kit_root):
+    path = Path(kit_root) / LIBRARY
+    if not path.is_file():
+        raise SpiceError(f"the combined model library {path} is missing")
+    return path
+
+
+def section(path, name):
+    """Cards of one section of the library, with the sections it calls written out."""
+    found = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
+    if found is None:
+        raise SpiceError(f"{path} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def models(corner, kit_root, mismatch=False):
+    # The library pairs its res and cap corners with typical transistors only, so the passive
+    # files are swapped into the transistor corner's section here.
+    text = "\n".join(section(library(kit_root), corner.process + ("_mm" if mismatch else "")))
+    if corner.passives != "typ":
+        text = text.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}")
+    return text
+
+
+def header(corner, kit_root, mismatch=False):
+    return f"{models(corner, kit_root, mismatch)}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n"
+
+
+def run(deck, folder, timeout=120):
+    """Run one deck with batch ngspice in its own folder; returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / "deck.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, stdin=subprocess.DEVNULL,
+                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice ran past {timeout} s on {path}") from None
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log, re.M):
+        raise SpiceError(f"ngspice failed on {path}; see {folder / 'deck.log'}")
+    return log
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def figures(log, names):
+    """Read 'name = number' lines; a name that is missing or printed twice is an error."""
+    found = {}
+    for name, value in VALUE.findall(log):
+        if name in names:
+            if name in found:
+                raise SpiceError(f"{name} is printed twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise SpiceError(f"{name} = {value} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"the log has no {', '.join(missing)}")
+    return found

@@ -1,0 +1,71 @@
+{% import "benches/measures.j2" as measure -%}
+* loop: the integrator's loop gain in integrate and reset modes, Tian probe at the op-amp output
+{{ header }}
+.param ibias={{ ibias }}
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Vreset reset 0 0
+
+* INTEGRATOR FROM ITS CELLS
+* vin sits at vcm. The inductor across C1 only sets the operating point.
+Ibias vdd bias {ibias}
+Xamp vcm sum amp bias vdd vss ota
+Vprobe out amp dc 0 ac 0
+Iprobe 0 out dc 0 ac 0
+XR1 vcm sum vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+XC1 sum out sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
+Xreset out sum reset vss reset_switch
+Lop out sum 1e12
+
+* LOAD: R2 and Rff1 to vcm, wiring
+XR2 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
+XRff1 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
+Cwire out 0 {{ "%g" | format(wiring_c) }}
+
+* UNITY-FEEDBACK COPY FOR THE DC GAIN
+* Same loads as the integrator sees at dc, where C1 is open and R1 hangs from out to vin.
+Ibiascopy vdd biascopy {ibias}
+Xcopy vcm fed ampcopy biascopy vdd vss ota
+Vprobecopy fed ampcopy dc 0 ac 0
+Iprobecopy 0 fed dc 0 ac 0
+XR1copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+XR2copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
+XRff1copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
+Cwirecopy fed 0 {{ "%g" | format(wiring_c) }}
+
+* RESET-MODE COPY
+* The switch is closed across C1, so the op-amp drives its own input through the switch.
+Ibiasreset vdd biasreset {ibias}
+Vclosed closed 0 {vdd}
+Xreset_amp vcm sumreset ampreset biasreset vdd vss ota
+Vprobereset outreset ampreset dc 0 ac 0
+Iprobereset 0 outreset dc 0 ac 0
+XR1reset vcm sumreset vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+XC1reset sumreset outreset sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
+Xreset_switch outreset sumreset closed vss reset_switch
+XR2reset outreset vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
+XRff1reset outreset vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
+Cwirereset outreset 0 {{ "%g" | format(wiring_c) }}
+
+.control
+alter vprobe acmag=1
+alter vprobecopy acmag=1
+alter vprobereset acmag=1
+ac dec 40 1 1e9
+alter vprobe acmag=0
+alter vprobecopy acmag=0
+alter vprobereset acmag=0
+alter iprobe acmag=1
+alter iprobecopy acmag=1
+alter iprobereset acmag=1
+ac dec 40 1 1e9
+{{ measure.tian("loop", "ac1", "ac2", "vprobe", "out") }}
+{{ measure.tian("copy", "ac1", "ac2", "vprobecopy", "fed") }}
+{{ measure.tian("closed", "ac1", "ac2", "vprobereset", "outreset") }}
+{{ measure.falling_crossing("loop") }}
+{{ measure.falling_crossing("closed", "reset_") }}
+let copy_db = db(copy)
+meas ac dc_gain_db find copy_db at=1
+.endc
+.end

@@ -1,0 +1,9 @@
+{% macro mos(device, model) -%}
+X{{ device.name }} {{ device.drain }} {{ device.gate }} {{ device.source }} {{ device.body }} {{ model }} W={{ "%g" | format(device.w) }} L={{ "%g" | format(device.l) }} nf={{ device.nf }} ad={{ "%g" | format(device.junction_area) }} as={{ "%g" | format(device.junction_area) }} pd={{ "%g" | format(device.junction_perimeter) }} ps={{ "%g" | format(device.junction_perimeter) }} m=1
+{%- endmacro %}
+{% macro resistor(name, plus, minus, body, length) -%}
+X{{ name }} {{ plus }} {{ minus }} {{ body }} sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(length) }} m=1
+{%- endmacro %}
+{% macro mim(name, top, bottom, w, l, units) -%}
+X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(w) }} L={{ "%g" | format(l) }} m={{ units }}
+{%- endmacro %}

@@ -15,7 +15,7 @@ two views change together.
 | Cell | Content | Pins | Sizes (lualoopcells/sizing/first_cells.py) |
 |---|---|---|---|
 | input_pair | M1 and M2, the op-amp's NMOS input pair, in a common-centroid ABBA row with a dummy at each end | d1, d2, g1, g2, s, b | 40/2 um per device, 4 fingers of 10 um |
-| current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 3, M5 12, M7 28 (1.5/2, 6/2, 14/2) |
+| current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 4, M5 10, M7 20 (2/2, 5/2, 10/2) |
 
 Each row of fingers has its S/D nets on metal2 tracks below it, its gates on metal2 tracks above
 it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. A diode's gate is
@@ -36,6 +36,24 @@ and every record before any cell is drawn. A record that the kit can't draw (a f
 mirror, a finger too wide for the taps to reach, or a missing field) stops the build with an
 error, and nothing is drawn. A kit under PDK_ROOT whose Magic setup lacks the sky130 device
 generators is refused in the same way. The kit is $PDK where it is set, else sky130A.
+
+## Op-amp and integrator schematics
+
+The op-amp (`ota`), the reset switch and the integrator have schematics and no layout yet. The
+build renders them from their sizing records into build/spice, with the loop and supply benches
+in build/benches. doc/opamp.md gives the op-amp's design, its hand sizing and the bench figures.
+
+| Cell | Pins | Content |
+|---|---|---|
+| ota | inp, inn, out, ibias, vdd, vss | `input_pair` and `current_mirror`, the PMOS load M3/M4 and second stage M6 (0.65/1.8 um units, 5, 5 and 20), Cc of four 10.5 um MiM units and Rz of 36 kohm res_xhigh_po (lualoopcells/sizing/ota.json) |
+| reset_switch | d, s, g, b | one nfet_01v8, 1/0.5 um (lualoopcells/sizing/switches.py) |
+| integrator | vin, sum, out, vcm, reset, ibias, vdd, vss | the op-amp with its + input at vcm, R1 of 2 Mohm res_xhigh_po from vin to sum, C1 of 16 MiM units of 10 x 10 um from sum to out, and the reset switch across C1 |
+
+The integrator's trim lines join the pin table with the R1 trim bank. Every MOS instance carries
+the junction areas and perimeters of the finger rows that will draw it.
+
+`python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
+schematics outside sign-off, with the same models and corners, and prints its figures.
 
 ## Modulator model
 
@@ -64,7 +82,7 @@ repository.
 |---|---|
 | magic | drawing the cells and writing GDS, DRC and extraction in sign-off |
 | netgen | LVS |
-| ngspice | the pair study, the kit checks of the passives, and sign-off's simulations |
+| ngspice | the op-amp's hand sizing, the benches run alone, the pair study, the kit checks of the passives, and sign-off's simulations |
 | klayout | DRC in sign-off |
 | signoff | the project's sign-off command |
 
@@ -81,15 +99,24 @@ The specification, with its corners and every row, is locked and copied into sig
 configuration signoff/integrator.toml includes it and adds the cells, benches, faults and views.
 signoff/pending lists every open item, one row each.
 
+The loop and supply rows are judged on the schematics at every corner until the layout exists. The
+project adds its own rows for the bias tolerance of 1.5 uA +/-20%: gain, UGF and phase margin
+with ibias at 1.2 uA, phase margin and supply current at 1.8 uA, against the same limits.
+
 A test case that fails stays in the suite, and its miss is a `miss:` row in signoff/pending that
 names the case as `miss:FILE::TEST`, for example
-`miss:test_second_review.py::test_ugf_at_low_bias`. The test suite marks those cases as expected
+`miss:test_study.py::test_x3_bounded_over_rc_span`. The test suite marks those cases as expected
 failures. The marking is strict, so a case that starts passing fails until its row is removed, and
 a row that names no existing case fails a run of the whole suite.
 
-Two planted faults run in every sign-off, each a patch in tests/faults applied to a copy:
-`pair_drains_shorted` joins the pair's drains in the layout generator and must fail lvs, and
-`beta_sign` flips beta of the cancellation filter and must fail `make check-model`.
+Four planted faults run in every sign-off, each a patch in tests/faults applied to a copy:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| pair_drains_shorted | the pair's drains joined in the layout generator | lvs |
+| beta_sign | beta of the cancellation filter with its sign flipped | `make check-model` |
+| compensation_quarter | Cc cut to one of its four units in the op-amp's sizing record | the phase margin on the schematic |
+| tail_half | M5's units halved in the mirror's record | the unity-gain frequency on the schematic |
 
 CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test`,
 `make check-model` and `signoff run signoff/integrator.toml`, and prints signoff/pending at the

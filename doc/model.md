@@ -194,15 +194,29 @@ the integrator needs a trim of R or Cd, or a DAC charge that follows 1/R. This m
 
 `python -m lualoopcells.sizing.passives` prints the table below from the coefficients, with
 Vref = 0.4 V around vcm (UFS = 0.8 V peak to peak). Each integrator's R C is Ts over its |b c| or
-|c|. R1 stays at the plan's 1 Mohm, and R2 and R3 are 2 Mohm, because the loop shapes their noise
-and the larger value halves their capacitors. Resistor lengths come from the kit's own expression
-for res_xhigh_po_0p69 (2 kohm/sq on W - 0.056 um, plus two heads of 92 ohm), so 1 Mohm is 317 um.
-Capacitors are whole units of cap_mim_m3_1, 10 um by 10 um (206 fF each).
+|c|. All three integrator resistors are 2 Mohm. The loop shapes the noise of R2 and R3, so the
+larger value costs little there and halves their capacitors. Resistor lengths come from the kit's
+own expression for res_xhigh_po_0p69 (2 kohm/sq on W - 0.056 um, plus two heads of 92 ohm), so
+2 Mohm is 634 um. Capacitors are whole units of cap_mim_m3_1, 10 um by 10 um (206 fF each).
+
+R1 was 1 Mohm in the plan. We raised it to 2 Mohm when the op-amp was sized, for three gains:
+
+- The SCR DAC's peak current halves from 4 uA to 2 uA. The op-amp's output must sink twice that
+  peak plus the load current, which now needs 4.7 uA instead of 9.5 uA with ibias 20% low.
+- The op-amp draws 15.4 uA at most with ibias 20% high (`make sizing`). A feasibility run made
+  outside the project with R1 = 1 Mohm drew 20.7 uA at best.
+- C1 and Cd halve, and so does their MiM area.
+
+The cost is R1's thermal noise. Over 10 Hz to 4 kHz at 125 C, sqrt(4kTR B) is 13.3 uV instead of
+9.4 uV. `make sizing` puts the op-amp's own noise at 17.8 uV at the slow corner, from the kit's
+flicker parameters, so the input total is 22.2 uV against the 30 uV limit. The 9 uV stretch row
+(`stretch:input_noise_9uv`) is out of reach at either value, because R1 alone gives 9.4 uV at
+1 Mohm.
 
 | Component | Value | Kit realisation |
 |---|---|---|
-| R1, input of integrator 1 | 1.000 Mohm | res_xhigh_po_0p69, L = 317.000 um (999.997 kohm) |
-| C1 | 6.469 pF | 31 cap_mim_m3_1 of 10 x 10 um (6.387 pF) |
+| R1, input of integrator 1 | 2.000 Mohm | res_xhigh_po_0p69, L = 634.000 um (2.00000 Mohm) |
+| C1 | 3.234 pF | 16 cap_mim_m3_1 of 10 x 10 um (3.297 pF) |
 | R2, input of integrator 2 | 2.000 Mohm | res_xhigh_po_0p69, L = 634.000 um (2.00000 Mohm) |
 | C2 | 3.273 pF | 16 cap_mim_m3_1 of 10 x 10 um (3.297 pF) |
 | R3, input of integrator 3 | 2.000 Mohm | res_xhigh_po_0p69, L = 634.000 um (2.00000 Mohm) |
@@ -212,9 +226,9 @@ Capacitors are whole units of cap_mim_m3_1, 10 um by 10 um (206 fF each).
 | Rff3, x3 to the comparator's - input | 1.376 Mohm | res_xhigh_po_0p69, L = 436.090 um (1.37568 Mohm) |
 | Rffu, u to the comparator's + input | 1.451 Mohm | res_xhigh_po_0p69, L = 459.820 um (1.45053 Mohm) |
 | Rbal, vcm to the comparator's + input | 3.479 Mohm | res_xhigh_po_0p69, L = 1102.795 um (3.47885 Mohm) |
-| Cd, SCR DAC | 3.125 pF | 15 cap_mim_m3_1 of 10 x 10 um (3.091 pF) |
-| Rd, SCR DAC | 100.0 kohm | res_xhigh_po_0p69, L = 31.700 um (99.9974 kohm) |
-| SCR DAC peak current | 4 uA | Vref / Rd |
+| Cd, SCR DAC | 1.562 pF | 8 cap_mim_m3_1 of 10 x 10 um (1.648 pF) |
+| Rd, SCR DAC | 200.0 kohm | res_xhigh_po_0p69, L = 63.400 um (199.997 kohm) |
+| SCR DAC peak current | 2 uA | Vref / Rd |
 | Load of integrator 1 | 666.7 kohm and 1 pF | R2 parallel Rff1, 300 kohm or more |
 
 - The summer puts the x1 and x3 resistors on the comparator's minus input and the x2 and input
@@ -223,10 +237,12 @@ Capacitors are whole units of cap_mim_m3_1, 10 um by 10 um (206 fF each).
   active summer.
 - The first integrator's load is R2 in parallel with Rff1, 667 kohm, plus 1 pF, above the
   300 kohm that the Design review, finding 10, asks for. x2 drives 800 kohm and x3 1.38 Mohm.
-- The SCR DAC's peak current into the first integrator is 10 Vref / R1 = 4 uA (Design review,
+- The SCR DAC's peak current into the first integrator is 10 Vref / R1 = 2 uA (Design review,
   finding 8). Rd leaves out the DAC switch's on-resistance, which adds to it and lengthens tau.
-- Rounding to whole units moves each capacitor by about 1% (C1 -1.3%, Cd -1.1%), far less than
-  the R*C span above.
+- Rounding to whole units moves C1 by +1.9%, C2 by +0.7% and C3 by -1.0%. Cd is only 8 units
+  and rounds up by 5.5%. The full scale is Cd Vref R1 / Ts, so it rises by the same 5.5%. The
+  R1 trim of the plan ("R*C trim and gain calibration") sets R1 Cd back to Ts, and it takes up
+  this error with the rest of the R1 Cd spread. Until the trim is built, the error stands.
 
 A test holds the kit expressions against ngspice: a lone resistor of 317 um reads 999,997 ohm in
 .op, and one MiM unit 206.045 fF in .ac, both at tt and 27 C.
