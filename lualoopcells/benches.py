@@ -7,7 +7,6 @@ from . import spice
 from .cells import integrator, ota, reset_switch, schematic
 from .primitives import current_mirror, input_pair
 from .primitives.cells import render_schematic
-from .sizing import passives
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.switches import RESET_SWITCH
 
@@ -19,13 +18,12 @@ CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "integrator")
 
 def values(table=None):
     table = table or integrator.values()
-    loaded = passives.integrator_values(passives.design())
     return {
         "r1_length": table["r1_length"],
         "c1": table["c1"],
-        "r2_length": passives.length_for(loaded.r[1]),
-        "rff1_length": passives.length_for(loaded.summer_resistor("Rff1").ohms),
-        "wiring_c": passives.WIRING_C,
+        "r2_length": table["r2_length"],
+        "rff1_length": table["rff1_length"],
+        "wiring_c": table["load"][1],
         "ibias": IBIAS_A,
     }
 
@@ -87,6 +85,7 @@ if __name__ == "__main__":
 
 
 def write(out_dir, table=None):
+    table = table or integrator.values()
     folder = Path(out_dir) / "benches"
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

@@ -20,10 +20,10 @@ CELLS = {
     "current_mirror": (current_mirror.current_mirror, current_mirror.check, CURRENT_MIRROR),
 }
 
-# name: schematic writer, for cells with no layout yet
+# name: schematic writer from the passives table, for cells with no layout yet
 SCHEMATICS = {
-    "ota": lambda: ota.netlist(ota.load_record()),
-    "reset_switch": lambda: reset_switch.netlist(RESET_SWITCH),
+    "ota": lambda table: ota.netlist(ota.load_record()),
+    "reset_switch": lambda table: reset_switch.netlist(RESET_SWITCH),
     "integrator": integrator.netlist,
 }
 
@@ -81,15 +81,16 @@ def main(argv=None):
         print(f"{name}: {drawn.gds} {drawn.spice}")
 
     # SCHEMATICS AND BENCHES
+    table = integrator.values()
     for name, netlist in SCHEMATICS.items():
         path = Path(options.out_dir) / "spice" / f"{name}.spice"
         path.unlink(missing_ok=True)
         try:
-            print(f"{name}: {write_schematic(options.out_dir, name, netlist())}")
+            print(f"{name}: {write_schematic(options.out_dir, name, netlist(table))}")
         except (RecordError, SizingError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-    for path in benches.write(options.out_dir):
+    for path in benches.write(options.out_dir, table):
         print(f"bench: {path}")
     return 0
 

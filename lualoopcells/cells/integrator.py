@@ -8,7 +8,7 @@ PINS = ["vin", "sum", "out", "vcm", "reset", "ibias", "vdd", "vss"]
 
 
 def values():
-    """R1's length and C1's units from the passives table."""
+    """R1's length, C1's units and the load from the passives table."""
     table = passives.integrator_values(design())
     return {
         "r1_ohms": table.r[0],
@@ -16,6 +16,8 @@ def values():
         "c1_farads": table.c[0],
         "c1": {"unit_w": passives.UNIT_W, "unit_l": passives.UNIT_L, "units": passives.units_for(table.c[0])},
         "load": passives.first_load(table),
+        "r2_length": passives.length_for(table.r[1]),
+        "rff1_length": passives.length_for(table.summer_resistor("Rff1").ohms),
         "dac_peak": table.dac_peak,
     }
 

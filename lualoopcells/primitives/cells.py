@@ -1,13 +1,11 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
+from ..cells import schematic
 from ..kit import find_kit
 from . import magic
 from .finger_row import SD_LENGTH
 
-TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 MODEL = "sky130_fd_pr__nfet_01v8"
 
 
@@ -40,12 +38,7 @@ class Views:
 
 
 def render_schematic(cell, pins, devices):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template("primitive.spice.j2")
-    return template.render(cell=cell, pins=pins, devices=devices, model=MODEL)
+    return schematic.render("primitive.spice.j2", cell=cell, pins=pins, devices=devices, model=MODEL)
 
 
 def view_paths(out_dir, cell):

@@ -1,3 +1,4 @@
+{% import "devices.j2" as kit -%}
 {% import "lookup/devices.j2" as lookup -%}
 * gate noise look-ups at the {{ corner }} corner: each device alone, its gate held at its operating point
 {{ header }}
@@ -7,7 +8,7 @@ Vd_{{ item.name }} d_{{ item.name }} 0 {{ "%.10g" | format(item.polarity * item.
 Vb_{{ item.name }} b_{{ item.name }} 0 {{ "%.10g" | format(-item.polarity * item.vsb) }}
 Vg_{{ item.name }} g_{{ item.name }} 0 {{ "%.10g" | format(item.polarity * item.vgs) }} ac 1
 Hsense_{{ item.name }} sense_{{ item.name }} 0 Vd_{{ item.name }} 1
-{{ lookup.instance(item.name, item.device, item.model, "d_" ~ item.name, "g_" ~ item.name, "0", "b_" ~ item.name) }}
+{{ kit.mos(item.device, item.model, name=item.name, drain="d_" ~ item.name, gate="g_" ~ item.name, source="0", body="b_" ~ item.name) }}
 {% endfor %}
 .control
 op
