@@ -52,7 +52,8 @@ in build/benches. doc/opamp.md gives the op-amp's design, its hand sizing and th
 The integrator's trim lines join the pin table with the R1 trim bank. Every MOS instance carries
 the junction areas and perimeters of the finger rows that will draw it.
 
-`python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
+`make sizing` runs the op-amp's hand sizing at every corner and prints each review check with
+its margin. `python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
 schematics outside sign-off, with the same models and corners, and prints its figures.
 
 ## Modulator model
@@ -119,5 +120,5 @@ Four planted faults run in every sign-off, each a patch in tests/faults applied 
 | tail_half | M5's units halved in the mirror's record | the unity-gain frequency on the schematic |
 
 CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test`,
-`make check-model` and `signoff run signoff/integrator.toml`, and prints signoff/pending at the
-end.
+`make sizing`, `make check-model` and `signoff run signoff/integrator.toml`, and prints
+signoff/pending at the end.
