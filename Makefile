@@ -11,7 +11,7 @@ export MPLBACKEND := Agg
 export OPENBLAS_NUM_THREADS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean check-model model-study sizing
+.PHONY: all layouts test signoff venv clean check-model model-study sizing mismatch-500
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -53,3 +53,9 @@ model-study: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.study
 	MPLBACKEND=Agg $(VENV_PY) -m lualoopcells.model.figures
 	$(VENV_PY) -m lualoopcells.model.benchmark
+
+mismatch-500: MISMATCH_RUN = $(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples 500
+mismatch-500: | $(VENV)/.installed
+	$(MISMATCH_RUN)
+	$(PY) -m lualoopcells.mismatch_report build/signoff/integrator.sim.mismatch --out doc/mismatch_500.md \
+		--samples 500 --command "$(MISMATCH_RUN)"

@@ -5,8 +5,9 @@ The integrator is a single-ended active-RC stage around a two-stage Miller op-am
 input pair. Two of its cells are laid out: ``input_pair`` (M1 and M2, 40/2 um each, four fingers
 per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 2/2, M5 tail 5/2 and M7
 sink 10/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), the reset switch
-and the integrator have schematics, the op-amp has its hand sizing (``make sizing``), and the loop
-and supply benches judge the schematics at every corner. The behavioural model of the modulator
+and the integrator have schematics, the op-amp has its hand sizing (``make sizing``), and the loop,
+supply, noise, step and mismatch benches judge the schematics at every corner that the
+specification names. The behavioural model of the modulator
 and the integrators' component values exist as well. A finding whose part is not built names the
 row of ``signoff/pending`` that holds it. "Op-amp" (doc/opamp.md) gives the sizing and its
 figures.
@@ -42,7 +43,10 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        would leave out R, the largest term (8.8 uV at the slow corner).
      - high
      - The bench measures R at the operating point and adds 4kTR over the band.
-     - None yet. ``bench:noise``, with a lone resistor held against 4kTR.
+     - The noise bench reads R1 at the operating point from a 10 mV step of ``vin`` and adds
+       its 4kTR over the band. A lone res_xhigh_po read the same way gives 4kTR within 2%
+       (``test_lone_resistor_noise_is_its_4ktr``). In ``signoff run signoff/integrator.toml``
+       the bench gives 22.4 uV at the slow corner, of which R1 (2.30 Mohm there) is 14.2 uV.
    * - 3
      - The flicker budget was half the kit's. With NOIA 2.5e42 and EF 0.84 a 20 um2 pair gives
        20 to 23 uV over the band and the total 23 to 26 uV against 30 uV.
@@ -53,7 +57,8 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        the kit's NOIA and EF and holds the input total at 22.2 uV against 30 uV at the slow
        corner (check 1). The hand density is held against a .noise look-up at 10 Hz within 25%
        in the command and in ``test_hand_flicker_against_noise_analysis``. The noise bench
-       waits on ``bench:noise``.
+       gives 22.4 uV at the slow corner, within 1% of the hand sum
+       (``test_noise_bench_against_the_hand_sum``).
    * - 4
      - The PMOS mirror's VSG is 1.05 to 1.25 V, so at the slow corner the pair keeps only 0.25 to
        0.3 V of VDS, not 0.7 V.
@@ -70,7 +75,11 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - The loop bench takes the first falling crossing. ``tests/test_benches.py`` holds the
        measure against made-up loop gains that rise first and fall first
        (``test_rising_crossing_first_gives_the_falling_one``,
-       ``test_falling_crossing_first_gives_the_falling_one``).
+       ``test_falling_crossing_first_gives_the_falling_one``). The bench also breaks the loop
+       at the op-amp's input and takes the last crossing there. In ``signoff run
+       signoff/integrator.toml`` the two agree within 0.05% and 0.02 deg at every corner
+       (rows ``unity_gain_frequency_methods`` and ``phase_margin_methods``), and a loop that
+       crosses back up would part them (``test_last_crossing_differs_where_the_loop_rises_again``).
    * - 6
      - A second stage sized for a pole at 3 GBW puts M6 0.25 to 0.33 V off the mirror's VSG, 2 to
        3 mV of systematic offset, and 3 or more of 40 samples then miss 5 mV with probability 0.2
@@ -80,7 +89,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        the slow corner.
      - The built ``input_pair`` is common-centroid with dummies. ``make sizing``, check 3: M6
        has four times M4's units, as 2 M7/M5 asks, and abs(systematic) + 2.3 sigma is 4.18 mV
-       at the slow corner. The mismatch bench waits on ``bench:mismatch``.
+       at the slow corner. The mismatch bench passes 40 of 40 samples at the slow corner in
+       ``signoff run signoff/integrator.toml``, with an offset sigma of 1.78 mV, and
+       ``make mismatch-500`` gives the 500-sample yield ("Op-amp", Mismatch).
    * - 7
      - With M6 matched, the second pole sits near 2 GBW and the phase margin rests on Rz. At the
        slow corner Rz falls about 12% in silicon while 1/gm6 rises, and Rz = 1/gm6 gives 58 to
@@ -101,8 +112,11 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        load current.
      - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need 4.7 uA.
        ``make sizing``, check 5: M7 sinks 6.1 uA at the worst corner with ibias 1.2 uA, and
-       ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The pulse itself waits
-       on ``bench:step``.
+       ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The step bench drives
+       the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.05 uA at least (fast
+       corner) and ``sum`` moves 38 mV at most (slow), printed by
+       ``python -m lualoopcells.benches step --corner fast --ibias 1.2e-6`` and held by
+       ``test_m6_stays_on_through_the_dac_pulse_with_ibias_low``.
    * - 9
      - The stretch modulator row has no corner list, so every sign-off pass runs the
        transistor-level modulator at three corners, and CI had no time for it.
@@ -264,5 +278,7 @@ the bias tolerance.
      - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz by hand at the slow corner) and the
        supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.65 MHz,
        67.0 dB and 63.7 deg at worst with ibias 1.2 uA, and 62.3 deg at 1.8 uA
-       (``signoff run signoff/integrator.toml --only spec -v``). The rows stay listed as
-       ``integrator:spec:*_low_bias`` and ``*_high_bias`` until the layout exists.
+       (``signoff run signoff/integrator.toml --only spec -v``). The mismatch bench passes 40 of
+       40 samples at the slow corner with ibias 1.2 uA and with 1.8 uA in the same run. The
+       rows stay listed as ``integrator:spec:*_low_bias`` and ``*_high_bias`` until the layout
+       exists.

@@ -10,21 +10,56 @@ from .primitives.cells import render_schematic
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.switches import RESET_SWITCH
 
-BENCHES = ("loop", "supply")
+BENCHES = ("loop", "supply", "noise", "step", "mismatch")
 IBIAS_A = 1.5e-6
+BAND = (10.0, 4000.0)           # Hz, the noise rows' band
+DC_STEP = 20e-6                 # V each side of the balance point, open-loop slope
+EDGE = 10e-9                    # s, source edges and twice the time step
+# M6's current on the schematic; sign-off's copy of the step deck leaves it out, because
+# extraction renames the devices
+M6_CURRENT = {"name": "m6_min_a", "vector": "@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"}
 # cells whose schematics a deck run outside sign-off includes
 CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "integrator")
 
 
+def step_times(ts):
+    """Reset release, ramp and DAC pulses, in periods of the modulator's clock."""
+    return {
+        "release": ts / 2, "ramp": ts, "ramp_end": 3 * ts, "slope": (1.25 * ts, 2.75 * ts), "stop": 11.25 * ts,
+    }
+
+
+def mismatch_limits(limits=spice.LIMITS):
+    rows = {row["name"]: row for row in spice.limits_table(limits).get("spec", [])}
+    try:
+        return dict(rows["mismatch_yield"]["at"])
+    except KeyError:
+        raise spice.SpiceError(f"{limits} has no mismatch_yield row with its limits") from None
+
+
 def values(table=None):
     table = table or integrator.values()
+    ts = table["ts"]
     return {
         "r1_length": table["r1_length"],
+        "r1_ohms": table["r1_ohms"],
         "c1": table["c1"],
+        "c1_farads": table["c1_drawn"],
         "r2_length": table["r2_length"],
         "rff1_length": table["rff1_length"],
         "wiring_c": table["load"][1],
         "ibias": IBIAS_A,
+        "band": BAND,
+        "dc_step": DC_STEP,
+        "ts": ts,
+        "tau": ts / 10,
+        "dac_peak": table["dac_peak"],
+        "step_v": table["vref"] / 2,
+        "edge": EDGE,
+        "times": step_times(ts),
+        "pulses": [{"start": 4 * ts, "sign": 1}, {"start": 8 * ts, "sign": -1}],
+        "probes": [],
+        "limits": mismatch_limits(),
     }
 
 
@@ -46,19 +81,26 @@ def schematics(table=None):
     }
 
 
-def run_alone(name, corner, folder, kit_root=None, **parameters):
-    """Run a bench outside sign-off at one of the specification's corners; returns the log."""
+def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
+    """A bench deck that runs outside sign-off at one of the specification's corners, its cells
+    written beside it. The step deck also prints M6's least current here, on the schematic."""
     kit_root = kit_root or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     table = integrator.values()
     includes = []
     for cell, text in schematics(table).items():
         path = folder / f"{cell}.spice"
-        folder.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         includes.append(f".include {path.resolve()}")
-    header = spice.header(spice.corners()[corner], kit_root) + "\n".join(includes)
-    return spice.run(render(name, header=header, table=table, **parameters), folder)
+    header = spice.header(spice.corners()[corner], kit_root, mismatch) + "\n".join(includes)
+    parameters.setdefault("probes", [M6_CURRENT] if name == "step" else [])
+    return render(name, header=header, table=table, **parameters)
+
+
+def run_alone(name, corner, folder, **parameters):
+    """Run a bench outside sign-off; returns the log."""
+    return spice.run(alone(name, corner, folder, **parameters), folder)
 
 
 def main(argv=None):

@@ -26,12 +26,16 @@ class Corner:
     passives: str = "typ"     # res and cap move together on this kit
 
 
+def limits_table(limits=LIMITS):
+    try:
+        return tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the specification from {limits}: {error}") from error
+
+
 def corners(limits=LIMITS):
     """The specification's corners, in its order."""
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SpiceError(f"cannot read the corners from {limits}: {error}") from error
+    table = limits_table(limits)
     found = []
     for entry in table.get("corner", []):
         res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
@@ -104,7 +108,8 @@ def run(deck, folder, timeout=120):
     return log
 
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+# a measure of a least or greatest value also prints where it lies, after at=
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*[-+0-9.eE]+)?\s*$", re.M)
 
 
 def figures(log, names):

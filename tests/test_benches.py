@@ -54,10 +54,12 @@ def values_for(f_zero, f_pole1, f_pole2=None):
             "c_pole2": 1 / (2 * math.pi * (f_pole2 or 1) * 1e3)}
 
 
-def test_rising_crossing_first_gives_the_falling_one(tmp_path):
+@pytest.mark.parametrize("measure_name", ["falling", "last"])
+def test_rising_crossing_first_gives_the_falling_one(tmp_path, measure_name):
     # rises through 0 dB at 10 Hz, falls through it near 1 MHz
     gain, f_zero, f_pole1, f_pole2 = 1000, 10e3, 1e3, 2e6
-    log = run_case(tmp_path, "crossing.sp.j2", order="rising_first", gain=gain, **values_for(f_zero, f_pole1, f_pole2))
+    log = run_case(tmp_path, "crossing.sp.j2", order="rising_first", gain=gain, measure_name=measure_name,
+                   **values_for(f_zero, f_pole1, f_pole2))
     found = spice.figures(log, ["ugf_hz", "pm_deg"])
     response = rising_first(gain, f_zero, f_pole1, f_pole2)
     expected = crossing(response, 1e3, 1e9)
@@ -69,12 +71,23 @@ def test_falling_crossing_first_gives_the_falling_one(tmp_path):
     # falls through 0 dB near 1 kHz, rises through it again near 10 MHz
     gain, f_pole, f_high = 10, 100, 1e8
     values = values_for(f_high, f_pole)
-    log = run_case(tmp_path, "crossing.sp.j2", order="falling_first", gain=gain, **values)
+    log = run_case(tmp_path, "crossing.sp.j2", order="falling_first", gain=gain, measure_name="falling", **values)
     found = spice.figures(log, ["ugf_hz", "pm_deg"])
     response = falling_first(gain, f_pole, f_high)
     expected = crossing(response, 1, 1e5)
     assert found["ugf_hz"] == pytest.approx(expected, rel=0.01)
     assert found["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(response(expected))), abs=1.0)
+
+
+def test_last_crossing_differs_where_the_loop_rises_again(tmp_path):
+    # The second measure takes the rising crossing near 10 MHz, so the gap between the two
+    # measures shows a loop that crosses back up.
+    gain, f_pole, f_high = 10, 100, 1e8
+    log = run_case(tmp_path, "crossing.sp.j2", order="falling_first", gain=gain, measure_name="last",
+                   **values_for(f_high, f_pole))
+    found = spice.figures(log, ["ugf_hz"])
+    response = falling_first(gain, f_pole, f_high)
+    assert found["ugf_hz"] == pytest.approx(crossing(lambda f: 1 / response(f), 1e5, 1e9), rel=0.01)
 
 
 def test_tian_probe_gives_the_known_loop_gain(tmp_path):
@@ -122,3 +135,102 @@ def test_supply_is_printed_positive_and_near_the_mirror_sum(tmp_path):
     widths = {device.name: device.w for device in current_mirror.devices(CURRENT_MIRROR)}
     by_hand = ibias * (1 + (widths["M5"] + widths["M7"]) / widths["M8"])
     assert idd == pytest.approx(by_hand, rel=0.05)
+
+
+# NOISE
+BOLTZMANN = 1.380649e-23
+
+
+def header_at(corner_name):
+    from lualoopcells.sizing import opamp
+    return spice.header(spice.corners()[corner_name], opamp.kit_root())
+
+
+def test_lone_resistor_noise_is_its_4ktr(tmp_path):
+    from lualoopcells.sizing import passives
+
+    length = 634.0
+    log = spice.run(render_case("lone_resistor.sp.j2", header=header_at("typical"), length=length,
+                                band=benches.BAND), tmp_path)
+    found = spice.figures(log, ["lone_ohms", "vin_rms_v", "vin_rms_v_devices"])
+    ohms = passives.resistance(length)
+    assert found["lone_ohms"] == pytest.approx(ohms, rel=0.01)
+    by_hand = math.sqrt(4 * BOLTZMANN * 300.15 * ohms * (benches.BAND[1] - benches.BAND[0]))
+    assert found["vin_rms_v"] == pytest.approx(by_hand, rel=0.02)
+    # the heads alone, which ngspice does give noise
+    assert found["vin_rms_v_devices"] < 0.05 * by_hand
+
+
+def test_noise_bench_against_the_hand_sum(tmp_path):
+    from lualoopcells.sizing import opamp
+
+    corner = spice.corners()[opamp.SLOW]
+    sizing = opamp.size(opamp.look_up(corner, opamp.kit_root(), tmp_path / "lookup"), opamp.integrator_load())
+    log = benches.run_alone("noise", opamp.SLOW, tmp_path / "bench")
+    found = spice.figures(log, ["vin_rms_v", "vin_rms_v_devices", "r1_ohms"])
+    assert found["vin_rms_v"] == pytest.approx(sizing.noise, rel=0.2)
+    assert found["vin_rms_v_devices"] == pytest.approx(sizing.opamp_noise, rel=0.2)
+
+
+# STEP
+def test_step_ramp_follows_r1_c1_of_the_records(tmp_path):
+    log = benches.run_alone("step", "typical", tmp_path)
+    assert abs(spice.figures(log, ["slope_error"])["slope_error"]) < 0.01
+
+
+def test_m6_stays_on_through_the_dac_pulse_with_ibias_low(tmp_path):
+    log = benches.run_alone("step", "slow", tmp_path, ibias=1.2e-6)
+    found = spice.figures(log, ["m6_min_a", "sum_excursion_v", "settling_error"])
+    assert found["m6_min_a"] > 1e-6
+    assert found["sum_excursion_v"] < 0.05
+    assert found["settling_error"] < 1e-3
+
+
+def test_signoff_step_deck_reads_no_inner_device():
+    assert "@m" not in benches.render("step")
+
+
+# SUPPLY
+def test_supply_is_the_sum_of_its_branches(tmp_path):
+    ibias = 1.5e-6
+    branches = " + ".join(f"abs(@m.xdut.xamp.{name}.msky130_fd_pr__pfet_01v8[id])" for name in ("xm3", "xm4", "xm6"))
+    deck = benches.alone("supply", "typical", tmp_path, ibias=ibias)
+    deck = deck.replace(".endc", f'let branches = {branches} + {ibias:g}\necho "branches_a = $&branches"\n.endc')
+    found = spice.figures(spice.run(deck, tmp_path), ["idd_a", "branches_a"])
+    assert found["branches_a"] == pytest.approx(found["idd_a"], rel=0.005)
+
+
+# MISMATCH
+@pytest.fixture(scope="module")
+def mismatch_figures(tmp_path_factory):
+    log = benches.run_alone("mismatch", "slow", tmp_path_factory.mktemp("mismatch"))
+    return spice.figures(log, ["dc_gain_db", "ugf_hz", "offset_v", "sample_pass"])
+
+
+def test_mismatch_deck_passes_the_nominal_op_amp(mismatch_figures):
+    assert mismatch_figures["sample_pass"] == 1
+    assert abs(mismatch_figures["offset_v"]) < 1e-3
+
+
+@pytest.mark.parametrize("limit, step, expected", [
+    ("gain_min_db", 0.01, 0), ("gain_min_db", -0.01, 1),
+    ("ugf_min_hz", 1e4, 0), ("ugf_min_hz", -1e4, 1),
+    ("offset_max_v", -1e-6, 0), ("offset_max_v", 1e-6, 1),
+])
+def test_mismatch_pass_just_past_each_limit(tmp_path, mismatch_figures, limit, step, expected):
+    measured = {"gain_min_db": mismatch_figures["dc_gain_db"], "ugf_min_hz": mismatch_figures["ugf_hz"],
+                "offset_max_v": abs(mismatch_figures["offset_v"])}
+    limits = dict(benches.mismatch_limits(), **{limit: measured[limit] + step})
+    log = benches.run_alone("mismatch", "slow", tmp_path, limits=limits)
+    assert spice.figures(log, ["sample_pass"])["sample_pass"] == expected
+
+
+def test_mismatch_limits_come_from_the_row(tmp_path):
+    assert benches.mismatch_limits() == {"gain_min_db": 60, "ugf_min_hz": 3.2e6, "offset_max_v": 5e-3}
+    broken = tmp_path / "limits.toml"
+    broken.write_text('[[spec]]\nname = "mismatch_yield"\nmin = 0.95\n')
+    with pytest.raises(spice.SpiceError):
+        benches.mismatch_limits(broken)
+    broken.write_text("[[spec]\n")
+    with pytest.raises(spice.SpiceError):
+        benches.mismatch_limits(broken)

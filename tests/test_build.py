@@ -1,6 +1,7 @@
 import pytest
 
 from lualoopcells import build
+from lualoopcells.benches import BENCHES
 from lualoopcells.build import main as build_main
 from lualoopcells.kit import GENCELL_PROCEDURES, GENERATORS, KitError, find_kit
 from lualoopcells.primitives import current_mirror as mirror_module
@@ -146,7 +147,7 @@ def test_one_cell_is_drawn_alone(tmp_path):
     assert build_main([str(tmp_path), "--cell", "input_pair"]) == 0
     assert files_under(tmp_path / "gds") == ["input_pair.gds"]
     assert files_under(tmp_path / "spice") == ["input_pair.spice", "integrator.spice", "ota.spice", "reset_switch.spice"]
-    assert files_under(tmp_path / "benches") == ["loop.sp", "supply.sp"]
+    assert files_under(tmp_path / "benches") == sorted(f"{name}.sp" for name in BENCHES)
 
 
 def test_schematic_cell_alone_draws_nothing(tmp_path):

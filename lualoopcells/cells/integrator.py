@@ -15,10 +15,13 @@ def values():
         "r1_length": passives.length_for(table.r[0]),
         "c1_farads": table.c[0],
         "c1": {"unit_w": passives.UNIT_W, "unit_l": passives.UNIT_L, "units": passives.units_for(table.c[0])},
+        "c1_drawn": passives.units_for(table.c[0]) * passives.mim_capacitance(passives.UNIT_W, passives.UNIT_L),
         "load": passives.first_load(table),
         "r2_length": passives.length_for(table.r[1]),
         "rff1_length": passives.length_for(table.summer_resistor("Rff1").ohms),
         "dac_peak": table.dac_peak,
+        "ts": table.ts,
+        "vref": table.vref,
     }
 
 

@@ -23,6 +23,10 @@ Ehigh loop sum1 high 0 {{ gain }}
 .control
 ac dec 40 0.1 1e9
 let loop = v(loop)
+{% if measure_name == "last" -%}
+{{ measure.last_crossing("loop", "") }}
+{%- else -%}
 {{ measure.falling_crossing("loop") }}
+{%- endif %}
 .endc
 .end

@@ -40,8 +40,8 @@ generators is refused in the same way. The kit is $PDK where it is set, else sky
 ## Op-amp and integrator schematics
 
 The op-amp (`ota`), the reset switch and the integrator have schematics and no layout yet. The
-build renders them from their sizing records into build/spice, with the loop and supply benches
-in build/benches. doc/opamp.md gives the op-amp's design, its hand sizing and the bench figures.
+build renders them from their sizing records into build/spice, with the loop, supply, noise, step
+and mismatch benches in build/benches. doc/opamp.md gives the op-amp's design, its hand sizing and the bench figures.
 
 | Cell | Pins | Content |
 |---|---|---|
@@ -54,7 +54,9 @@ the junction areas and perimeters of the finger rows that will draw it.
 
 `make sizing` runs the op-amp's hand sizing at every corner and prints each review check with
 its margin. `python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
-schematics outside sign-off, with the same models and corners, and prints its figures.
+schematics outside sign-off, with the same models and corners, and prints its figures. Run alone,
+the step bench also prints M6's least current. `make mismatch-500` runs the mismatch bench over
+500 fixed-seed samples at the slow corner with `signoff sim` and rewrites doc/mismatch_500.md.
 
 ## Modulator model
 
@@ -100,9 +102,12 @@ The specification, with its corners and every row, is locked and copied into sig
 configuration signoff/integrator.toml includes it and adds the cells, benches, faults and views.
 signoff/pending lists every open item, one row each.
 
-The loop and supply rows are judged on the schematics at every corner until the layout exists. The
+Every row is judged on the schematics at every corner that it names until the layout exists. The
 project adds its own rows for the bias tolerance of 1.5 uA +/-20%: gain, UGF and phase margin
-with ibias at 1.2 uA, phase margin and supply current at 1.8 uA, against the same limits.
+with ibias at 1.2 uA, phase margin and supply current at 1.8 uA, and the mismatch yield at both,
+against the same limits. It also
+holds the step bench's settling error with ibias at 1.2 uA, and the gap between the loop bench's
+two methods for the dc gain, the UGF and the phase margin (doc/opamp.md, Second methods).
 
 A test case that fails stays in the suite, and its miss is a `miss:` row in signoff/pending that
 names the case as `miss:FILE::TEST`, for example

@@ -116,6 +116,91 @@ with the reset switch closed gives `reset_ugf_hz` and `reset_pm_deg`.
 The supply bench takes the current from the one vdd source that also feeds the ibias source, so
 the bias branch is counted, and prints it positive in amperes.
 
+## Noise
+
+The noise bench runs .noise on the whole integrator from 10 Hz to 4 kHz, referred to `vin`, with
+the same inductor for the operating point. ngspice gives the res_xhigh_po body no thermal noise
+(Design review, finding 2), so the bench reads R1 at the operating point from a 10 mV step of
+`vin` and adds 4kTR1 over the band at the simulated temperature. R1 is the only resistor whose
+noise reaches `vin` in the band. Rz sits in series with Cc, whose impedance at 4 kHz is over
+1000 times Rz's, and the noise of R2 and Rff1 belongs to the next stage's input.
+
+Figures from `signoff run signoff/integrator.toml` at ibias 1.5 uA, with the hand sum of
+`make sizing` at 1.2 uA:
+
+| Corner | R1 read | Devices | Total | Hand total |
+|---|---|---|---|---|
+| typical | 2.00 Mohm | 14.7 uV | 18.7 uV | 18.8 uV |
+| slow | 2.30 Mohm | 17.3 uV | 22.4 uV | 22.2 uV |
+| fast | 1.70 Mohm | 13.2 uV | 16.2 uV | 16.4 uV |
+
+The input_noise row (30 uV) is met on the schematic with 7.6 uV to spare at the slow corner. The
+two stretch rows are printed and missed, 22.4 uV against 9 uV and 1 uV. The hand sum takes R1 at
+its nominal 2 Mohm, where ngspice moves the sheet 15% with the res corner, which is most of the
+gap at the slow and fast corners.
+
+## Step response
+
+The step bench releases the whole integrator from reset, applies vcm + Vref/2 to `vin` for two
+periods of the 320 kHz clock, then drives two SCR DAC pulses into `sum` with vin back at vcm. Each
+pulse has the 2 uA peak (10 Vref/R1) and a mean lifetime of Ts/10. The first draws charge from
+`sum` and the second pushes it in, which the op-amp's output must sink. The bench prints the
+ramp's slope against 1/(R1 C1) of the records, the output's lowest and highest voltages, the
+largest excursion of `sum` from vcm and the settling error, which is the output's distance at the
+end of each period from the line through its values two and three periods after the pulse, as a
+share of the pulse's step. That remainder includes the DAC's own tail, exp(-10) of its charge.
+
+Figures with ibias 1.2 uA, from `signoff sim signoff/integrator.toml step --at ibias=1.2e-6`
+at each corner, and M6's least current from `python -m lualoopcells.benches step --ibias 1.2e-6`:
+
+| Corner | Slope error | Output range | sum excursion | Settling error | M6 least |
+|---|---|---|---|---|---|
+| typical | -0.4% | 0.696 to 0.923 V | 32.8 mV | 5.0e-5 | 2.57 uA |
+| slow | -23.8% | 0.646 to 0.858 V | 38.2 mV | 5.1e-5 | 2.98 uA |
+| fast | +34.2% | 0.723 to 0.991 V | 29.8 mV | 4.9e-5 | 2.05 uA |
+
+M6 stays on through the pulse at every corner (finding 8), with 2.05 uA left at the fast corner
+against about 6 uA at rest. The slope error at the slow and fast corners is the R*C spread of the
+kit's res and cap corners, which the R1 trim removes. The project row `step_settling_low_bias`
+holds the settling error at 1e-3 or less at every corner.
+
+## Mismatch
+
+The mismatch bench judges one op-amp a sample. With the inductor across C1 shorted, the loop is
+the unity-feedback copy of the loop bench, which gives the offset at the operating point and the
+dc gain at 1 Hz by the Tian probe. The inductor is then set to 1e12 H and the same probe gives
+the integrator's UGF. The deck prints sample_pass, which is 1 where the gain, the UGF and the
+offset meet the row's limits, with the offset beside it. The kit's mismatch varies only the
+threshold, so real offsets will be somewhat larger.
+
+| Run | Samples | Yield | Offset sigma | Worst |
+|---|---|---|---|---|
+| `signoff run signoff/integrator.toml`, slow corner, ibias 1.5 uA | 40 | 40 of 40 | 1.78 mV | |
+| the same run, ibias 1.2 uA and 1.8 uA (project rows) | 40 each | 40 of 40 each | | |
+| `make mismatch-500` (doc/mismatch_500.md) | 500 | 498 of 500, 99.6% | 1.78 mV | offsets of 5.16 and 5.61 mV |
+
+The hand sigma of `make sizing` is 1.78 mV as well. The two samples that fail miss on the offset
+only, at 2.9 and 3.2 sigma. The least gain and UGF of the 500 are 67.4 dB and 4.39 MHz, so the
+offset alone sets the yield.
+
+## Second methods
+
+Every kind of figure is measured a second way at one point or more.
+
+| Figure | Second method | Agreement | Where |
+|---|---|---|---|
+| DC gain by loop probe | slope of the unity-feedback copy opened at its inverting input, 20 uV either side of its balance point | 0.0031 dB at most | row `dc_gain_methods` (0.5 dB), every corner and bias |
+| UGF and phase margin | the same loop broken at the op-amp's inverting input, last crossing of unit magnitude, wrapped phase | 0.05% and 0.02 deg at most | rows `unity_gain_frequency_methods` (2%) and `phase_margin_methods` (1 deg) |
+| R*C | the step bench's ramp against R1 and the drawn C1 | -0.3% (typical, 1.5 uA) | `test_step_ramp_follows_r1_c1_of_the_records`, within 1% |
+| noise | the hand sum of `make sizing` | 0.6% (slow) | `test_noise_bench_against_the_hand_sum`, within 20% |
+| R1's noise | a lone res_xhigh_po read the same way, against 4kTR | within 2% | `test_lone_resistor_noise_is_its_4ktr` |
+| supply current | M3, M4 and M6 drain currents and ibias at the operating point | equal to six digits | `test_supply_is_the_sum_of_its_branches` (typical) |
+
+The two loop methods run in one deck and will run on the extracted cells. A transient small step
+of the closed integrator was tried as the second method for the UGF, in a run outside the
+repository at the slow corner, and not kept: with 77 deg of margin the overshoot is 0.4% and a
+second-order fit read the crossing as 1.6 MHz against 5.0 MHz.
+
 ## Sizing checks
 
 `make sizing` prints every check with its margin and exits 1 when one fails. A failed look-up,
@@ -157,6 +242,5 @@ note (`taskset -c 0,1 make sizing`).
 The supply aim is missed by 0.3%. A sink of 4.5 ibias (18 units, with M6 at 18 units) met it at
 14.15 uA in runs of the loop bench during sizing, but the gain at the slow corner fell to 65.6 dB,
 under its aim, and the UGF to 3.50 MHz, with 0.7 uA of sink margin left. We kept 5 ibias.
-Extraction and mismatch are not in these figures. The layout will add capacitance at the first
-stage's output and at the op-amp's output, which lowers the UGF and the phase margin, and the
-mismatch bench will show how much of the 0.8 mV offset margin the kit's samples take.
+Extraction is not in these figures. The layout will add capacitance at the first stage's output
+and at the op-amp's output, which lowers the UGF and the phase margin.
