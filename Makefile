@@ -54,7 +54,8 @@ model-study: | $(VENV)/.installed
 	MPLBACKEND=Agg $(VENV_PY) -m lualoopcells.model.figures
 	$(VENV_PY) -m lualoopcells.model.benchmark
 
-mismatch-500: MISMATCH_RUN = $(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples 500
+# The bias tolerance rows use the same bench, so the nominal bias is named to run one set.
+mismatch-500: MISMATCH_RUN = $(SIGNOFF) sim $(CONFIG) mismatch --corner slow --samples 500 --at ibias=1.5e-6
 mismatch-500: | $(VENV)/.installed
 	$(MISMATCH_RUN)
 	$(PY) -m lualoopcells.mismatch_report build/signoff/integrator.sim.mismatch --out doc/mismatch_500.md \
