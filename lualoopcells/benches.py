@@ -8,11 +8,11 @@ from .cells import integrator, ota, reset_switch, schematic
 from .primitives import current_mirror, input_pair
 from .primitives.cells import render_schematic
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
+from .sizing.opamp import BAND
 from .sizing.switches import RESET_SWITCH
 
 BENCHES = ("loop", "supply", "noise", "step", "mismatch")
 IBIAS_A = 1.5e-6
-BAND = (10.0, 4000.0)           # Hz, the noise rows' band
 DC_STEP = 20e-6                 # V each side of the balance point, open-loop slope
 EDGE = 10e-9                    # s, source edges and twice the time step
 # M6's current on the schematic; sign-off's copy of the step deck leaves it out, because

@@ -49,7 +49,10 @@ meas tran second{{ loop.index }} find v(out) at={{ "%g" | format(pulse.start + 2
 meas tran third{{ loop.index }} find v(out) at={{ "%g" | format(pulse.start + 3 * ts) }}
 let error{{ loop.index }} = abs((end{{ loop.index }}-2*second{{ loop.index }}+third{{ loop.index }})/(second{{ loop.index }}-before{{ loop.index }}))
 {% endfor -%}
-let settling_error = (error1+error2+abs(error1-error2))/2
+let settling_error = error1
+{% for pulse in pulses[1:] -%}
+let settling_error = (settling_error+error{{ loop.index + 1 }}+abs(settling_error-error{{ loop.index + 1 }}))/2
+{% endfor -%}
 echo "settling_error = $&settling_error"
 {% for probe in probes -%}
 let {{ probe.name }}_trace = {{ probe.vector }}
