@@ -30,11 +30,10 @@ def step_times(ts):
 
 
 def mismatch_limits(limits=spice.LIMITS):
-    rows = {row["name"]: row for row in spice.limits_table(limits).get("spec", [])}
     try:
-        return dict(rows["mismatch_yield"]["at"])
+        return dict(spice.spec_row("mismatch_yield", limits)["at"])
     except KeyError:
-        raise spice.SpiceError(f"{limits} has no mismatch_yield row with its limits") from None
+        raise spice.SpiceError(f"the mismatch_yield row of {limits} has no limits") from None
 
 
 def values(table=None):

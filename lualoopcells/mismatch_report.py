@@ -45,8 +45,7 @@ class Limits:
 
 def limits(path=spice.LIMITS):
     try:
-        rows = {row["name"]: row for row in spice.limits_table(path).get("spec", [])}
-        row = rows[ROW]
+        row = spice.spec_row(ROW, path)
         at = row["at"]
         return Limits(float(at["gain_min_db"]), float(at["ugf_min_hz"]), float(at["offset_max_v"]),
                       float(row["min"]), int(row["samples"]))

@@ -33,6 +33,14 @@ def limits_table(limits=LIMITS):
         raise SpiceError(f"cannot read the specification from {limits}: {error}") from error
 
 
+def spec_row(name, limits=LIMITS):
+    """One [[spec]] row of the specification, by name."""
+    rows = [row for row in limits_table(limits).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise SpiceError(f"{limits} has {len(rows)} rows named {name}, not one")
+    return rows[0]
+
+
 def corners(limits=LIMITS):
     """The specification's corners, in its order."""
     table = limits_table(limits)

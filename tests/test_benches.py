@@ -138,16 +138,13 @@ def test_supply_is_printed_positive_and_near_the_mirror_sum(tmp_path):
 
 
 # NOISE
-BOLTZMANN = 1.380649e-23
-
-
 def header_at(corner_name):
     from lualoopcells.sizing import opamp
     return spice.header(spice.corners()[corner_name], opamp.kit_root())
 
 
 def test_lone_resistor_noise_is_its_4ktr(tmp_path):
-    from lualoopcells.sizing import passives
+    from lualoopcells.sizing import opamp, passives
 
     length = 634.0
     log = spice.run(render_case("lone_resistor.sp.j2", header=header_at("typical"), length=length,
@@ -155,7 +152,7 @@ def test_lone_resistor_noise_is_its_4ktr(tmp_path):
     found = spice.figures(log, ["lone_ohms", "vin_rms_v", "vin_rms_v_devices"])
     ohms = passives.resistance(length)
     assert found["lone_ohms"] == pytest.approx(ohms, rel=0.01)
-    by_hand = math.sqrt(4 * BOLTZMANN * 300.15 * ohms * (benches.BAND[1] - benches.BAND[0]))
+    by_hand = math.sqrt(4 * opamp.BOLTZMANN * 300.15 * ohms * (benches.BAND[1] - benches.BAND[0]))
     assert found["vin_rms_v"] == pytest.approx(by_hand, rel=0.02)
     # the heads alone, which ngspice does give noise
     assert found["vin_rms_v_devices"] < 0.05 * by_hand
@@ -232,5 +229,9 @@ def test_mismatch_limits_come_from_the_row(tmp_path):
     with pytest.raises(spice.SpiceError):
         benches.mismatch_limits(broken)
     broken.write_text("[[spec]\n")
+    with pytest.raises(spice.SpiceError):
+        benches.mismatch_limits(broken)
+    row = '[[spec]]\nname = "mismatch_yield"\nat = { gain_min_db = 60, ugf_min_hz = 3.2e6, offset_max_v = 5e-3 }\n'
+    broken.write_text(row + row)
     with pytest.raises(spice.SpiceError):
         benches.mismatch_limits(broken)
