@@ -51,6 +51,7 @@ sizing: | $(VENV)/.installed
 
 model-study: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.study
+	$(VENV_PY) -m lualoopcells.model.calibration
 	MPLBACKEND=Agg $(VENV_PY) -m lualoopcells.model.figures
 	$(VENV_PY) -m lualoopcells.model.benchmark
 

@@ -265,7 +265,7 @@ def test_grid_catches_a_scaling_search_that_under_reports(unscaled, under_report
 def test_grid_is_the_same_in_any_chunks(loop):
     whole = check.grid_peaks(loop, LARGEST, points=201, chunk=201)
     for chunk in (1, 7, 200):
-        assert np.array_equal(check.grid_peaks(loop, LARGEST, points=201, chunk=chunk)[0], whole[0])
+        assert check.grid_peaks(loop, LARGEST, points=201, chunk=chunk)[0] == pytest.approx(whole[0], rel=1e-12)
     inputs = np.linspace(-LARGEST, LARGEST, 201)
     assert whole[0] == pytest.approx(conversion_peaks(loop, inputs, 61).max(axis=0), rel=1e-12)
 

@@ -83,23 +83,65 @@ def loop():
     return design()
 
 
-def test_full_scale_follows_dac_charge(loop):
+@pytest.fixture(scope="module")
+def trim():
+    from lualoopcells.model.calibration import load_trim
+    return load_trim()
+
+
+def calibrated_gain(loop, trim, g):
+    """k_r that a chip at g is left with after its power-on calibration, and the k_r it measured."""
+    from lualoopcells.model.calibration import calibrate, chip
+
+    result = calibrate(chip(loop, g, trim), trim)
+    return g / trim.factor(result.code), result.gain
+
+
+def test_full_scale_follows_dac_charge(loop, trim):
     """Second review, case 1: at g = 1.66, 1/(R C) at 1.66 of nominal, the input path and the
     integrators speed up, while the SCR DAC's charge Cd*Vref does not follow R, so a -3 dBFS input
-    must still leave x3 inside +/-UFS/2."""
+    must still leave x3 inside +/-UFS/2. The R1 trim, set by its calibration, runs the chip."""
+    from lualoopcells.model.calibration import drifted, interval_kelvin
     from lualoopcells.model.design import FULL_SCALE, MAX_INPUT_DBFS, amplitude
     from lualoopcells.model.simulate import convert, held_sine
 
-    g = 1.66
-    spread = loop.with_gain(g, dac_follows=False)
+    gain, _ = calibrated_gain(loop, trim, 1.66)
+    spread = loop.with_gain(drifted(gain, interval_kelvin()), dac_follows=False)
     inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
     assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() <= FULL_SCALE / 2
 
 
-def test_extended_range_uses_measured_gain(loop):
+def test_untrimmed_loop_runs_away_with_the_dac_charge_fixed(loop):
+    """The same case at the nominal code: why the trim exists."""
+    from lualoopcells.model.design import FULL_SCALE, MAX_INPUT_DBFS, amplitude
+    from lualoopcells.model.simulate import convert, held_sine
+
+    spread = loop.with_gain(1.66, dac_follows=False)
+    inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
+    assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() > 100 * FULL_SCALE / 2
+
+
+def test_extended_range_uses_measured_gain(loop, trim):
     """Second review, case 2: with every integrator at g = 0.66 of nominal gain, a stable corner of the
     span, the 10-bit extended-range SQNR with the filter the chip would use stays within one bit
-    (6 dB) of the nominal figure."""
+    (6 dB) of the nominal figure. The chip runs at its calibrated code, and its filter takes the
+    measured k_r as its gain and k_r squared as the residue weight."""
+    from lualoopcells.model.check import sqnr_at
+    from lualoopcells.model.design import amplitude
+    from lualoopcells.model.filters import estimate
+    from lualoopcells.model.measures import sqnr_db
+    from lualoopcells.model.simulate import convert, held_sine
+
+    nominal = sqnr_at(loop, 25, 10, conversions=2000)
+    inputs = held_sine(amplitude(-6.0), 2000, 0.25)
+    gain, measured = calibrated_gain(loop, trim, 0.66)
+    slow = convert(loop.with_gain(gain, dac_follows=False), inputs, 25)
+    on_chip = sqnr_db(estimate(loop, slow, 10, gain=measured, residue_weight=measured**2), inputs, amplitude(-6.0))
+    assert on_chip >= nominal - 6.0
+
+
+def test_untrimmed_filter_loses_the_extended_range(loop):
+    """Every integrator at g = 0.66 with the nominal filter: why the filter needs the chip's gain."""
     from lualoopcells.model.check import sqnr_at
     from lualoopcells.model.design import amplitude
     from lualoopcells.model.filters import estimate
@@ -109,5 +151,4 @@ def test_extended_range_uses_measured_gain(loop):
     nominal = sqnr_at(loop, 25, 10, conversions=2000)
     inputs = held_sine(amplitude(-6.0), 2000, 0.25)
     slow = convert(loop.with_gain(0.66), inputs, 25)
-    on_chip = sqnr_db(estimate(loop, slow, 10), inputs, amplitude(-6.0))
-    assert on_chip >= nominal - 6.0
+    assert sqnr_db(estimate(loop, slow, 10), inputs, amplitude(-6.0)) < nominal - 40.0

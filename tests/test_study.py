@@ -121,38 +121,6 @@ def test_scan_below_its_rounding_fails():
         study.bounded_edges(lambda g: 0.5, step=1e-12)
 
 
-@pytest.mark.parametrize("bounded, settings", [((0.66, 1.66), 1), ((0.66, 1.06), 2), ((0.66, 1.0), 3)])
-def test_trim_settings(bounded, settings):
-    assert study.trim_settings(bounded)[0] == settings
-
-
-@pytest.mark.parametrize("bounded", [(1.0, 1.0), (1.1, 1.2), (0.0, 1.2)])
-def test_trim_refuses_a_range_it_cannot_use(bounded):
-    with pytest.raises(ModelError):
-        study.trim_settings(bounded)
-
-
-def test_trim_steps_against_hand_values():
-    # two settings: 1.66 / 1.06 = 1.566 to 1.06 / 0.66 = 1.606; three: sqrt(1.566) = 1.251, and
-    # (1.66 / 0.66)^(1/3) = 1.360 leaves 1.06 / (0.66 * 1.360) - 1 = 18% at the top and each change
-    assert study.trim_steps((0.66, 1.06), 2) == pytest.approx((1.566, 1.606, 1.586), abs=0.001)
-    assert study.trim_steps((0.66, 1.06), 3) == pytest.approx((1.251, 1.606, 1.360), abs=0.001)
-
-
-def test_two_settings_just_either_side_of_covering():
-    # the two ends of r meet at 1.66 / high = high / 0.66, high = sqrt(1.66 * 0.66) = 1.0467
-    assert study.trim_steps((0.66, 1.047), 2)[0] <= study.trim_steps((0.66, 1.047), 2)[1]
-    with pytest.raises(ModelError, match="cannot bring"):
-        study.trim_steps((0.66, 1.046), 2)
-
-
-@pytest.mark.parametrize("bounded, settings", [((0.7, 1.06), 2), ((0.66, 0.66), 2), ((0.66, 1.06), 1),
-                                               ((0.66, 1.06), 2.5), ((0.66, 1.06), True)])
-def test_trim_steps_refuse_what_they_cannot_use(bounded, settings):
-    with pytest.raises(ModelError):
-        study.trim_steps(bounded, settings)
-
-
 def test_filter_at_g_matches_the_nominal_one_at_nominal_gain(loop):
     row = study.span_row(loop, loop, 1.0, conversions=1000)
     assert row.sqnr_b10_filter_at_g == row.sqnr_b10
@@ -170,5 +138,16 @@ def test_x3_end_spread_takes_largest_and_rms(loop):
 
 
 def test_x3_bounded_over_rc_span(loop):
-    """Every path at g = 0.66 and 1.66 of nominal, the in-use span of R*C: x3 within +/-UFS/2."""
-    assert all(study.x3_peak_at(loop, g) <= design.FULL_SCALE / 2 for g in study.SPAN_LIMITS)
+    """g = 0.66 and 1.66 of nominal, the in-use span of R*C: x3 within +/-UFS/2. The chip runs at the
+    code of its calibration, with the DAC charge fixed and the drift that a recalibration allows."""
+    from lualoopcells.model.calibration import calibrate, chip, drifted, interval_kelvin, load_trim, x3_peak
+
+    trim = load_trim()
+    for g in study.SPAN_LIMITS:
+        code = calibrate(chip(loop, g, trim), trim).code
+        assert x3_peak(loop, drifted(g / trim.factor(code), interval_kelvin())) <= design.FULL_SCALE / 2
+
+
+def test_untrimmed_x3_leaves_its_bound_over_rc_span(loop):
+    """Every path at g = 1.66 with no trim: why the trim exists."""
+    assert study.x3_peak_at(loop, study.SPAN_LIMITS[1]) > 100 * design.FULL_SCALE / 2

@@ -2,7 +2,8 @@ import sys
 
 import numpy as np
 
-from .design import FULL_SCALE, MAX_INPUT_DBFS, OBG, amplitude, design, ntf
+from .calibration import calibrate, chip, load_trim, span
+from .design import CALIBRATION_ERROR, CEILING, FULL_SCALE, MAX_INPUT_DBFS, OBG, amplitude, band_top, design, ntf
 from .filters import cancellation_taps, er_gain, estimate
 from .loop import loop_filter_response, pulse_response, target_response
 from .measures import finite_array, sqnr_db
@@ -95,6 +96,11 @@ def filter_verdict(deviation):
     return within(deviation, FILTER_TOLERANCE)
 
 
+def in_band(gain, trim, ceiling=CEILING):
+    """k_r after a calibration: at or below the ceiling and above the next tap's share of it."""
+    return bool(np.isfinite(gain) and ceiling / trim.step < gain <= ceiling)
+
+
 def main():
     try:
         return run_checks()
@@ -126,6 +132,20 @@ def run_checks():
            f"x3 peak {peaks[2]:.4f} at {abs(worst[2]) / largest:.4%} of the largest input, over {GRID_INPUTS} held "
            f"inputs up to {MAX_INPUT_DBFS} dBFS and {BOUND_CYCLES} cycles, against UFS/2 = {FULL_SCALE / 2} "
            f"(x1 {peaks[0]:.4f} at {abs(worst[0]) / largest:.4%}, x2 {peaks[1]:.4f} at {abs(worst[1]) / largest:.4%})")
+
+    top = band_top()
+    peaks, worst = grid_peaks(loop.with_gain(top, dac_follows=False), largest)
+    report("x3_bound_trimmed", x3_verdict(peaks[2]),
+           f"x3 peak {peaks[2]:.4f} at {abs(worst[2]) / largest:.4%} of the largest input with k_r = {top:.5f}, the top "
+           f"of the trimmed band, DAC charge fixed (x1 {peaks[0]:.4f}, x2 {peaks[1]:.4f})")
+
+    trim = load_trim()
+    for g in span():
+        calibration = calibrate(chip(loop, g, trim), trim)
+        gain = g / trim.factor(calibration.code)
+        report(f"calibration_g{g:.4f}", in_band(gain, trim) and within(abs(calibration.gain / gain - 1), CALIBRATION_ERROR),
+               f"power-on code {trim.power_on} read {calibration.readings[0][1]:.5f}, code {calibration.code} "
+               f"leaves k_r = {gain:.5f}, measured {calibration.gain:.5f}")
 
     for cycles in (25, 61):
         deviation = filter_deviation(loop, cycles)

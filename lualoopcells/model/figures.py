@@ -10,18 +10,27 @@ import numpy as np  # noqa: E402
 
 from .design import FULL_SCALE, design, amplitude  # noqa: E402
 from .simulate import convert, held_sine  # noqa: E402
-from .study import BITS, CYCLES, CONVERSIONS, PHASES, SPAN, STUDY_DBFS, predicted_sqnr, span_table, sqnr_grid  # noqa: E402
+from .calibration import SQNR_LOSS_DB, floor_figures, interval_kelvin, load_trim, span, span_point  # noqa: E402
+from .design import CEILING  # noqa: E402
+from .study import BITS, CYCLES, CONVERSIONS, PHASES, STUDY_DBFS, predicted_sqnr, sqnr_grid, worst_x3  # noqa: E402
 
 OUT = Path(__file__).resolve().parents[2] / "doc" / "figures"
 COMMAND = "python -m lualoopcells.model.figures"
+SPAN_FINE_STEP = 0.005
+SPAN_TRIM_POINTS = 105
+SPAN_CONVERSIONS = 2000
 
 
-def finish(figure, axes, path, xlabel, ylabel, title, grid="major"):
+def label(axes, xlabel, ylabel, title, grid="major"):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3, which=grid)
     axes.legend(fontsize=8)
+
+
+def finish(figure, axes, path, xlabel, ylabel, title, grid="major"):
+    label(axes, xlabel, ylabel, title, grid)
     figure.text(0.99, 0.01, f"made by {COMMAND}", ha="right", va="bottom", fontsize=7, color="gray")
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -51,13 +60,38 @@ def x3_plot(loop, path):
 
 
 def span_plot(loop, path):
-    figure, axes = plt.subplots(figsize=(6.4, 4.4))
-    for label, follows in (("every path scaled by g", True), ("DAC charge fixed by Cd", False)):
-        rows = span_table(loop, SPAN, dac_follows=follows)
-        axes.semilogy([row.g for row in rows], [row.x3_peak for row in rows], marker="o", label=label)
-    axes.axhline(FULL_SCALE / 2, color="black", linestyle="--", linewidth=1, label="UFS/2")
-    finish(figure, axes, path, "integrator gain g = nominal R C / actual R C",
-           "x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)", "x3 over the R*C span", grid="both")
+    """x3 peak and SQNR over the span of g, untrimmed and with the R1 trim at its calibrated code."""
+    trim = load_trim()
+    low, high = span()
+    kelvin = interval_kelvin()
+    fine = np.round(np.arange(0.66, high + SPAN_FINE_STEP, SPAN_FINE_STEP), 4)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 7.6), sharex=True)
+    for text, follows in (("no trim, every path scaled by g", True), ("no trim, DAC charge fixed by Cd", False)):
+        upper.semilogy(fine, [worst_x3(loop.with_gain(g, follows)) for g in fine], label=text, linewidth=1)
+
+    points = [span_point(loop, trim, g, conversions=SPAN_CONVERSIONS) for g in np.linspace(low, high, SPAN_TRIM_POINTS)]
+    gains = [point.g for point in points]
+    upper.semilogy(gains, [point.x3_peak for point in points], label=f"R1 trim, calibrated code, {kelvin:.1f} K of drift",
+                   linewidth=1.5, color="black")
+    upper.axhline(FULL_SCALE / 2, color="black", linestyle="--", linewidth=1, label="UFS/2")
+    for axes in (upper, lower):
+        for code, factor in enumerate(trim.factors()):
+            if low < CEILING * factor < high:
+                axes.axvline(CEILING * factor, color="gray", linestyle=":", linewidth=0.8)
+        axes.axvspan(0.66, low, color="gray", alpha=0.1)
+    label(upper, "", "x3 peak up to -3 dBFS, 61 cycles (UFS/2 = 1)",
+          f"x3 over the R*C span; dotted: g where the calibration moves to the next of {trim.taps} taps", grid="both")
+
+    nominal = floor_figures(loop, 1.0, drift=0.0, conversions=SPAN_CONVERSIONS)
+    for bits, colour in ((0, "tab:blue"), (10, "tab:red")):
+        lower.plot(gains, [min(point.fitted[(bits, warming)] for warming in (0.0, kelvin, -kelvin)) for point in points],
+                   color=colour, label=f"B={bits}, gain and offset fitted, worst over the drift")
+        lower.plot(gains, [point.raw[(bits, 0.0)] for point in points], color=colour, linestyle="--",
+                   label=f"B={bits}, raw d(N) - U at calibration")
+        for kind, style in (("fitted", "-"), ("raw", "--")):
+            lower.axhline(nominal[(kind, bits)] - SQNR_LOSS_DB, color=colour, linestyle=style, linewidth=0.6, alpha=0.5)
+    finish(figure, lower, path, "g = Ts / (R1 Cd), against nominal",
+           "SQNR at N = 25, -6 dBFS (dB)", "SQNR of the trimmed, calibrated chip; thin lines: 3 dB under k_r = 1")
 
 
 def main():

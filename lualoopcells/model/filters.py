@@ -59,9 +59,23 @@ def er_quantise(x3, bits, full_scale=FULL_SCALE):
     return (code + 0.5) * step
 
 
-def estimate(loop, conversions, bits):
-    """d(N) = G (sum of h(m) v(N-m) + kER-quantised x3(N)) for every conversion."""
+def estimate(loop, conversions, bits, gain=1.0, residue_weight=1.0):
+    """d(N) = G (sum of h(m) v(N-m) + kER-quantised x3(N) / residue_weight) / gain for every conversion.
+
+    A chip whose input resistors are off by k_r against the DAC charge gives the loop
+    loop.with_gain(k_r, dac_follows=False), whose own filter is this one with gain k_r and
+    residue_weight k_r squared, because c2 and c3 follow R while a1 c1 = Cd / C1 does not.
+    """
+    gain = positive_figure("the filter's gain", gain)
+    residue_weight = positive_figure("the residue weight", residue_weight)
     cycles = conversions.bits.shape[1]
     taps = cancellation_taps(loop, cycles, bits)
     incremental = conversions.bits[:, ::-1] @ taps
-    return output_gain(loop, cycles, bits) * (incremental + er_quantise(conversions.x3_end, bits))
+    residue = er_quantise(conversions.x3_end, bits) / residue_weight
+    return output_gain(loop, cycles, bits) * (incremental + residue) / gain
+
+
+def positive_figure(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not np.isfinite(value) or value <= 0:
+        raise ModelError(f"{name} must be a finite number above 0, not {value!r}")
+    return float(value)

@@ -24,6 +24,21 @@ def sqnr_db(estimates, inputs, amplitude):
     return float(10 * np.log10(amplitude**2 / 2 / error_power))
 
 
+def fitted_sqnr_db(estimates, inputs, amplitude):
+    """SQNR with the static gain and offset fitted out: d(N) is fitted by least squares to
+    a U + b, and the error referred back to the input, (d(N) - b) / a - U."""
+    estimates = finite_array(estimates, "the estimates")
+    inputs = finite_array(inputs, "the held inputs")
+    if estimates.shape != inputs.shape or inputs.size < 3:
+        raise ModelError("a fit of gain and offset needs three estimates or more, one for each held input")
+    if np.ptp(inputs) == 0:
+        raise ModelError("the held inputs are all equal, so no gain can be fitted")
+    gain, offset = np.polyfit(inputs, estimates, 1)
+    if not np.isfinite(gain) or gain <= 0:
+        raise ModelError(f"the fitted gain is {gain!r}, so the estimates do not follow the input")
+    return sqnr_db((estimates - offset) / gain, inputs, amplitude)
+
+
 def state_peaks(states):
     """Largest |x1|, |x2|, |x3| over every conversion and clock edge."""
     states = finite_array(states, "the states")

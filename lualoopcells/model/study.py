@@ -156,36 +156,6 @@ def bounded_edges(peak_of, step=0.01, limits=SPAN_LIMITS, bound=FULL_SCALE / 2, 
     return tuple(edges)
 
 
-def trim_settings(bounded, span=SPAN_LIMITS):
-    """Settings of a capacitor trim in equal ratio steps that bring every g of the span inside the
-    bounded range: each setting covers a ratio of bounded[1] / bounded[0]."""
-    low, high = bounded
-    if not 0 < low <= 1 <= high or span[0] <= 0 or span[1] < span[0]:
-        raise ModelError(f"no trim can be set from the range {bounded} over the span {span}")
-    if high / low <= 1:
-        raise ModelError("the bounded range has no width, so no trim can reach it")
-    covered = high / low
-    return int(np.ceil(np.log(span[1] / span[0]) / np.log(covered) - 1e-12)), covered
-
-
-def trim_steps(bounded, settings, span=SPAN_LIMITS):
-    """Least and largest ratio r of a trim C, r C, r^2 C .. with the given number of settings, and
-    the r that leaves equal margin at the top of the span and at each change of setting.
-
-    Setting j divides g by r^j, so it brings g from bounded[0] r^j to bounded[1] r^j inside the range.
-    """
-    low, high = bounded
-    if isinstance(settings, bool) or not isinstance(settings, int) or settings < 2:
-        raise ModelError(f"a trim needs 2 settings or more, not {settings!r}")
-    if not 0 < low <= span[0] or high <= low:
-        raise ModelError(f"the nominal setting must cover the bottom of the span {span}, and {bounded} does not")
-    least = (span[1] / high) ** (1 / (settings - 1))
-    most = high / low
-    if least > most:
-        raise ModelError(f"{settings} settings cannot bring {span[0]} to {span[1]} inside {low} to {high}")
-    return least, most, (span[1] / low) ** (1 / settings)
-
-
 def grid_shortfalls(loop, centre, densities=GRID_DENSITIES, shifts=GRID_SHIFTS, cycles=BOUND_CYCLES):
     """Worst share of the x3 peak that a uniform grid of held inputs misses, over shifts of the grid
     by fractions of its step, for each number of points, beside the bound x3_slope times the step.
@@ -266,17 +236,9 @@ def main():
         if not follows:
             continue
 
-        # trim
         bounded = bounded_edges(lambda g: x3_peak_at(loop, g))
-        settings, covered = trim_settings(bounded)
-        print(f"\nIn steps of 0.01, x3 stays within UFS/2 for g from {bounded[0]:.2f} to {bounded[1]:.2f}, a ratio of "
-              f"{covered:.2f}. A capacitor trim needs {settings} settings in steps of at most that ratio to bring "
-              f"{SPAN_LIMITS[0]} to {SPAN_LIMITS[1]} inside it.")
-        for count in (settings, settings + 1):
-            least, most, even = trim_steps(bounded, count)
-            print(f"With {count} settings C, r C .. the ratio r must lie from {least:.3f} to {most:.3f}. "
-                  f"r = {even:.3f} (C, {', '.join(f'{even**j:.2f} C' for j in range(1, count))}) leaves "
-                  f"{bounded[1] / (bounded[0] * even) - 1:.0%} of margin at the top of the span and at each change.")
+        print(f"\nIn steps of 0.01, x3 stays within UFS/2 for g from {bounded[0]:.2f} to {bounded[1]:.2f}. The R1 trim "
+              f"and its calibration are in python -m lualoopcells.model.calibration.")
     return 0
 
 
