@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 from . import spice
-from .cells import integrator, ota, reset_switch, schematic
+from .cells import integrator, ota, reset_switch, schematic, trim_bank
 from .primitives import current_mirror, input_pair
 from .primitives.cells import render_schematic
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.opamp import BAND
-from .sizing.switches import RESET_SWITCH
+from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
 BENCHES = ("loop", "supply", "noise", "step", "mismatch")
 IBIAS_A = 1.5e-6
@@ -19,7 +19,7 @@ EDGE = 10e-9                    # s, source edges and twice the time step
 # extraction renames the devices
 M6_CURRENT = {"name": "m6_min_a", "vector": "@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"}
 # cells whose schematics a deck run outside sign-off includes
-CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "integrator")
+CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "trim_bank", "integrator")
 
 
 def step_times(ts):
@@ -40,8 +40,8 @@ def values(table=None):
     table = table or integrator.values()
     ts = table["ts"]
     return {
-        "r1_length": table["r1_length"],
-        "r1_ohms": table["r1_ohms"],
+        "trim": table["trim"],
+        "r1_ohms": table["trim"]["ohms"][table["trim"]["nominal"]],     # the step deck's slope, nominal code
         "c1": table["c1"],
         "c1_farads": table["c1_drawn"],
         "r2_length": table["r2_length"],
@@ -71,11 +71,13 @@ def render(name, header="", table=None, **overrides):
 
 def schematics(table=None):
     """Every cell's schematic, without drawing a layout."""
+    table = table or integrator.values()
     return {
         "input_pair": render_schematic(input_pair.CELL, input_pair.PINS, input_pair.devices(INPUT_PAIR)),
         "current_mirror": render_schematic(current_mirror.CELL, current_mirror.PINS, current_mirror.devices(CURRENT_MIRROR)),
         "ota": ota.netlist(ota.load_record()),
         "reset_switch": reset_switch.netlist(RESET_SWITCH),
+        "trim_bank": trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
         "integrator": integrator.netlist(table),
     }
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import benches
-from .cells import integrator, ota, reset_switch
+from .cells import integrator, ota, reset_switch, trim_bank
 from .cells.schematic import write as write_schematic
 from .kit import KitError, find_kit
 from .primitives import current_mirror, input_pair
@@ -12,7 +12,7 @@ from .primitives.record import RecordError
 from .primitives.magic import MagicError
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.passives import SizingError
-from .sizing.switches import RESET_SWITCH
+from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
 # name: (primitive, its record check, record)
 CELLS = {
@@ -24,6 +24,7 @@ CELLS = {
 SCHEMATICS = {
     "ota": lambda table: ota.netlist(ota.load_record()),
     "reset_switch": lambda table: reset_switch.netlist(RESET_SWITCH),
+    "trim_bank": lambda table: trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
     "integrator": integrator.netlist,
 }
 
@@ -59,7 +60,8 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             remove_views(options.out_dir, name)
             bad.append(name)
-    for name, check in (("ota", lambda: ota.check(ota.load_record())), ("reset_switch", lambda: reset_switch.check(RESET_SWITCH))):
+    for name, check in (("ota", lambda: ota.check(ota.load_record())), ("reset_switch", lambda: reset_switch.check(RESET_SWITCH)),
+                        ("trim_bank", trim_bank.check_records)):
         try:
             check()
         except RecordError as error:

@@ -146,7 +146,8 @@ def test_failed_drawing_leaves_no_stale_view(tmp_path, monkeypatch, capsys):
 def test_one_cell_is_drawn_alone(tmp_path):
     assert build_main([str(tmp_path), "--cell", "input_pair"]) == 0
     assert files_under(tmp_path / "gds") == ["input_pair.gds"]
-    assert files_under(tmp_path / "spice") == ["input_pair.spice", "integrator.spice", "ota.spice", "reset_switch.spice"]
+    assert files_under(tmp_path / "spice") == ["input_pair.spice", "integrator.spice", "ota.spice", "reset_switch.spice",
+                                                   "trim_bank.spice"]
     assert files_under(tmp_path / "benches") == sorted(f"{name}.sp" for name in BENCHES)
 
 

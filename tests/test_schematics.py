@@ -1,17 +1,21 @@
 import copy
 import json
 import re
+from pathlib import Path
 
+import jinja2
 import pytest
 
-from lualoopcells import benches
-from lualoopcells.cells import integrator, ota, reset_switch
+from lualoopcells import benches, spice
+from lualoopcells.cells import integrator, ota, reset_switch, trim_bank
+from lualoopcells.cells.schematic import TEMPLATES
 from lualoopcells.primitives.finger_row import SD_LENGTH
 from lualoopcells.primitives.record import RecordError
-from lualoopcells.sizing import passives
-from lualoopcells.sizing.switches import RESET_SWITCH
+from lualoopcells.sizing import opamp, passives
+from lualoopcells.sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
 MOS = re.compile(r"^X\S+ (?:\S+ ){4}sky130_fd_pr__[np]fet_01v8 (.*)$", re.M)
+CASES = Path(__file__).parent / "cases" / "trim_bank"
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +33,7 @@ def elements(text):
 
 
 # IDEAL ELEMENTS
-@pytest.mark.parametrize("cell", ["ota", "reset_switch", "integrator"])
+@pytest.mark.parametrize("cell", ["ota", "reset_switch", "trim_bank", "integrator"])
 def test_every_element_is_a_kit_device_or_a_cell(netlists, cell):
     for line in elements(netlists[cell]):
         assert line.startswith("X"), line
@@ -47,6 +51,19 @@ def test_every_mos_carries_its_junctions(netlists, cell):
         w, nf = float(values["W"]), int(values["nf"])
         assert float(values["ad"]) == pytest.approx(w * SD_LENGTH) == pytest.approx(float(values["as"]))
         assert float(values["pd"]) == pytest.approx(2 * (w + nf * SD_LENGTH)) == pytest.approx(float(values["ps"]))
+
+
+def test_trim_switches_carry_their_junctions(netlists):
+    # sum on the inner diffusion of two fingers, a tap diffusion at each end
+    found = MOS.findall(netlists["trim_bank"])
+    assert len(found) == trim_bank.check(trim_bank.load_record())[1]
+    finger_w = TRIM_SWITCH["w"] / TRIM_SWITCH["fingers"]
+    for parameters in found:
+        values = {key: float(value) for key, value in (word.split("=") for word in parameters.split())}
+        assert values["as"] == pytest.approx(finger_w * SD_LENGTH)
+        assert values["ps"] == pytest.approx(2 * (finger_w + SD_LENGTH))
+        assert values["ad"] == pytest.approx(2 * finger_w * SD_LENGTH)
+        assert values["pd"] == pytest.approx(4 * (finger_w + SD_LENGTH))
 
 
 # OTA RECORD
@@ -105,12 +122,33 @@ def test_bad_reset_switch_record_is_refused(field, value):
 def test_integrator_follows_the_passives_table(netlists):
     table = integrator.values()
     text = netlists["integrator"]
-    assert f"XR1 vin sum vss sky130_fd_pr__res_xhigh_po_0p69 L={table['r1_length']:g}" in text
+    lines = " ".join(table["trim"]["lines"])
+    assert f"XR1 vin sum {lines} vss trim_bank" in text
     assert f"XC1 sum out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m={table['c1']['units']}" in text
-    assert table["r1_ohms"] == 2e6
+    assert table["r1_ohms"] == passives.R1 == 2e6
     assert passives.units_for(table["c1_farads"]) == table["c1"]["units"]
 
 
-def test_integrator_pins():
-    # trim lines join with the trim bank
-    assert integrator.PINS == ["vin", "sum", "out", "vcm", "reset", "ibias", "vdd", "vss"]
+def test_integrator_pins(netlists):
+    lines = [f"trim{tap}" for tap in range(trim_bank.check(trim_bank.load_record())[1])]
+    pins = ["vin", "sum", "out", "vcm", "reset", "ibias", *lines, "vdd", "vss"]
+    assert integrator.pins(lines) == pins
+    assert f".subckt integrator {' '.join(pins)}\n" in netlists["integrator"]
+
+
+# TRIM STRING IN NGSPICE
+def test_trim_string_taps_at_typical(tmp_path, netlists):
+    # The last tap is closed, so the string carries one current and each tap node reads the
+    # resistance from vin. Near 0 V the body's voltage terms move it by under 0.01%.
+    values = trim_bank.values()
+    last = len(values["lines"]) - 1
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader([TEMPLATES, CASES]),
+                                     undefined=jinja2.StrictUndefined)
+    deck = environment.get_template("string.sp.j2").render(
+        header=spice.header(spice.corners()["typical"], opamp.kit_root()), bank=netlists["trim_bank"],
+        trim=dict(values, nominal=last))
+    names = [f"tap{tap}_ohms" for tap in range(last + 1)]
+    found = spice.figures(spice.run(deck, tmp_path), names + ["trim_code"])
+    assert found["trim_code"] == last
+    for name, ohms in zip(names, values["ohms"]):
+        assert found[name] == pytest.approx(ohms, rel=2e-4)

@@ -30,6 +30,35 @@ class Device:
     def junction_perimeter(self):
         return 2 * (self.w + self.nf * SD_LENGTH)
 
+    @property
+    def drain_junction(self):
+        """(area um2, perimeter um) of the drain diffusions."""
+        return self.junction_area, self.junction_perimeter
+
+    @property
+    def source_junction(self):
+        return self.junction_area, self.junction_perimeter
+
+
+@dataclass(frozen=True)
+class SharedSource(Device):
+    """Fingers in one diffusion, drain and source alternating with a drain at each end, so every
+    source diffusion lies between two gates and serves both. nf is even."""
+
+    # A shared diffusion holds one contact row, which fits in SD_LENGTH, and both of its long
+    # edges are gate edges.
+    def diffusions(self, count):
+        finger_w = self.w / self.nf
+        return count * finger_w * SD_LENGTH, count * 2 * (finger_w + SD_LENGTH)
+
+    @property
+    def drain_junction(self):
+        return self.diffusions(self.nf // 2 + 1)
+
+    @property
+    def source_junction(self):
+        return self.diffusions(self.nf // 2)
+
 
 @dataclass(frozen=True)
 class Views:

@@ -1,4 +1,5 @@
 {% import "benches/measures.j2" as measure -%}
+{% import "benches/trim.j2" as trim_bank -%}
 * loop: the integrator's loop gain in integrate and reset modes, Tian probe at the op-amp output
 {{ header }}
 .param ibias={{ ibias }}
@@ -6,6 +7,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vdd/2}
 Vreset reset 0 0
+
+{{ trim_bank.drivers(trim) }}
 
 * INTEGRATOR FROM ITS CELLS
 * vin sits at vcm. The inductor across C1 only sets the operating point.
@@ -15,7 +18,7 @@ Vprobe out amp dc 0 ac 0
 Iprobe 0 out dc 0 ac 0
 Vprobegate gate sum dc 0 ac 0
 Iprobegate 0 gate dc 0 ac 0
-XR1 vcm sum vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+{{ trim_bank.bank("R1", "vcm", "sum", trim) }}
 XC1 sum out sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
 Xreset out sum reset vss reset_switch
 Lop out sum 1e12
@@ -26,12 +29,13 @@ XRff1 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length
 Cwire out 0 {{ "%g" | format(wiring_c) }}
 
 * UNITY-FEEDBACK COPY FOR THE DC GAIN
-* Same loads as the integrator sees at dc, where C1 is open and R1 hangs from out to vin.
+* Same loads as the integrator sees at dc, where C1 is open and R1 hangs from out to vin
+* through the closed tap.
 Ibiascopy vdd biascopy {ibias}
 Xcopy vcm fed ampcopy biascopy vdd vss ota
 Vprobecopy fed ampcopy dc 0 ac 0
 Iprobecopy 0 fed dc 0 ac 0
-XR1copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+{{ trim_bank.bank("R1copy", "vcm", "fed", trim) }}
 XR2copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
 XRff1copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
 Cwirecopy fed 0 {{ "%g" | format(wiring_c) }}
@@ -41,7 +45,7 @@ Cwirecopy fed 0 {{ "%g" | format(wiring_c) }}
 Ibiasopen vdd biasopen {ibias}
 Xopen vcm openin openout biasopen vdd vss ota
 Vopen openin vcm dc 0
-XR1open openout vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+{{ trim_bank.bank("R1open", "vcm", "openout", trim) }}
 XR2open openout vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
 XRff1open openout vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
 Cwireopen openout 0 {{ "%g" | format(wiring_c) }}
@@ -53,7 +57,7 @@ Vclosed closed 0 {vdd}
 Xreset_amp vcm sumreset ampreset biasreset vdd vss ota
 Vprobereset outreset ampreset dc 0 ac 0
 Iprobereset 0 outreset dc 0 ac 0
-XR1reset vcm sumreset vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+{{ trim_bank.bank("R1reset", "vcm", "sumreset", trim) }}
 XC1reset sumreset outreset sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
 Xreset_switch outreset sumreset closed vss reset_switch
 XR2reset outreset vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
@@ -119,5 +123,6 @@ let pm_gap_deg = abs(ac4.gate_pm_deg-ac2.loop_margin)
 echo "dc_gain_gap_db = $&dc_gain_gap_db"
 echo "ugf_gap = $&ugf_gap"
 echo "pm_gap_deg = $&pm_gap_deg"
+{{ trim_bank.code_figure() }}
 .endc
 .end

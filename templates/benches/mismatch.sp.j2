@@ -1,4 +1,5 @@
 {% import "benches/measures.j2" as measure -%}
+{% import "benches/trim.j2" as trim_bank -%}
 * mismatch: one op-amp's dc gain, unity-gain frequency and offset against the yield row's limits
 {{ header }}
 .param ibias={{ ibias }}
@@ -11,6 +12,8 @@ Vss vss 0 0
 Vcm vcm 0 {vdd/2}
 Vreset reset 0 0
 
+{{ trim_bank.drivers(trim) }}
+
 * INTEGRATOR FROM ITS CELLS
 * Every figure comes from the one op-amp, so that each sample is judged on its own draw. With the
 * inductor shorted the loop is the unity-feedback copy of the loop bench; at 1e12 H it only sets
@@ -19,7 +22,7 @@ Ibias vdd bias {ibias}
 Xamp vcm sum amp bias vdd vss ota
 Vprobe out amp dc 0 ac 0
 Iprobe 0 out dc 0 ac 0
-XR1 vcm sum vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r1_length) }} m=1
+{{ trim_bank.bank("R1", "vcm", "sum", trim) }}
 XC1 sum out sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
 Xreset out sum reset vss reset_switch
 Lop out sum 1e-6
@@ -60,5 +63,6 @@ let sample_pass = ($gain_db >= gain_min) & (ugf_hz >= ugf_min) & (abs($offset_v)
 echo "dc_gain_db = $gain_db"
 echo "offset_v = $offset_v"
 echo "sample_pass = $&sample_pass"
+{{ trim_bank.code_figure() }}
 .endc
 .end

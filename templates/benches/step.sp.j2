@@ -1,4 +1,5 @@
 {% import "benches/measures.j2" as measure -%}
+{% import "benches/trim.j2" as trim_bank -%}
 * step: the integrator released from reset, an input step's ramp and the SCR DAC's pulse into sum
 {{ header }}
 .param ibias={{ ibias }}
@@ -8,7 +9,10 @@ Vcm vcm 0 {vdd/2}
 Vreset reset 0 pwl(0 {vdd} {{ "%g" | format(times.release) }} {vdd} {{ "%g" | format(times.release + edge) }} 0)
 Vin vin vcm pwl(0 0 {{ "%g" | format(times.ramp) }} 0 {{ "%g" | format(times.ramp + edge) }} {{ "%g" | format(step_v) }} {{ "%g" | format(times.ramp_end) }} {{ "%g" | format(step_v) }} {{ "%g" | format(times.ramp_end + edge) }} 0)
 Ibias vdd bias {ibias}
-Xdut vin sum out vcm reset bias vdd vss integrator
+
+{{ trim_bank.drivers(trim) }}
+
+Xdut vin sum out vcm reset bias {{ trim.lines | join(" ") }} vdd vss integrator
 
 * LOAD: R2 and Rff1 to vcm, wiring
 XR2 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
@@ -26,7 +30,7 @@ Idac{{ loop.index }} {{ "sum 0" if pulse.sign > 0 else "0 sum" }} exp(0 {{ "%g" 
 .control
 tran {{ "%g" | format(edge / 2) }} {{ "%g" | format(times.stop) }} 0 {{ "%g" | format(edge / 2) }}
 
-* ramp against 1/(R1 C1) of the records
+* ramp against 1/(R1 C1) of the records, R1 at the nominal code's tap
 meas tran ramp_start find v(out) at={{ "%g" | format(times.slope[0]) }}
 meas tran ramp_stop find v(out) at={{ "%g" | format(times.slope[1]) }}
 let slope = (ramp_stop-ramp_start)/{{ "%g" | format(times.slope[1] - times.slope[0]) }}
@@ -54,6 +58,7 @@ let settling_error = error1
 let settling_error = (settling_error+error{{ loop.index + 1 }}+abs(settling_error-error{{ loop.index + 1 }}))/2
 {% endfor -%}
 echo "settling_error = $&settling_error"
+{{ trim_bank.code_figure() }}
 {% for probe in probes -%}
 let {{ probe.name }}_trace = {{ probe.vector }}
 meas tran {{ probe.name }} min {{ probe.name }}_trace from={{ "%g" | format(times.ramp) }} to={{ "%g" | format(times.stop) }}

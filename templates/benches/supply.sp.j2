@@ -1,3 +1,4 @@
+{% import "benches/trim.j2" as trim_bank -%}
 * supply: current drawn from vdd, ibias's own branch included
 {{ header }}
 .param ibias={{ ibias }}
@@ -6,7 +7,10 @@ Vss vss 0 0
 Vcm vcm 0 {vdd/2}
 Vreset reset 0 0
 Ibias vdd bias {ibias}
-Xdut vcm sum out vcm reset bias vdd vss integrator
+
+{{ trim_bank.drivers(trim) }}
+
+Xdut vcm sum out vcm reset bias {{ trim.lines | join(" ") }} vdd vss integrator
 Lop out sum 1e12
 XR2 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
 XRff1 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
@@ -16,5 +20,6 @@ Cwire out 0 {{ "%g" | format(wiring_c) }}
 op
 let idd = -i(vdd)
 echo "idd_a = $&idd"
+{{ trim_bank.code_figure() }}
 .endc
 .end
