@@ -4,8 +4,9 @@ Design review
 The integrator is a single-ended active-RC stage around a two-stage Miller op-amp with an NMOS
 input pair. Two of its cells are laid out: ``input_pair`` (M1 and M2, 40/2 um each, four fingers
 per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 2/2, M5 tail 5/2 and M7
-sink 10/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), the reset switch
-and the integrator have schematics, the op-amp has its hand sizing (``make sizing``), and the loop,
+sink 10/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), the reset switch,
+the R1 trim bank (``trim_bank``) and the integrator have schematics, the op-amp has its hand
+sizing (``make sizing``), the model chooses the trim and calibrates it, and the loop,
 supply, noise, step and mismatch benches judge the schematics at every corner that the
 specification names. The behavioural model of the modulator
 and the integrators' component values exist as well. A finding whose part is not built names the
@@ -34,10 +35,11 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - high
      - Model study over the hand-computed span, with a capacitor trim if the loop fails there.
      - The model study (``make model-study``) sweeps g and prints the gains above ("Modulator
-       model", R*C span). x3 stays within +/-UFS/2 only from 0.66 to 1.06 and runs away from
-       1.45, so the integrator needs a capacitor trim (three settings proposed, C, 1.36 C and
-       1.85 C). Listed as ``miss:test_study.py::test_x3_bounded_over_rc_span``. Case 1 below
-       adds the DAC charge.
+       model", R*C span). Untrimmed, x3 stays within +/-UFS/2 only from 0.66 to 1.06 and runs
+       away from 1.45 (``test_untrimmed_x3_leaves_its_bound_over_rc_span``). Case 1 below adds
+       the DAC charge, which rules out a capacitor trim, so the integrator trims R1 instead
+       (findings 11 to 14). At the code of its calibration x3 stays within UFS/2 at g = 0.66 and
+       1.66 (``test_x3_bounded_over_rc_span``, which now passes).
    * - 2
      - The resistor body is behavioural and has no thermal noise in ngspice, so the noise bench
        would leave out R, the largest term (8.8 uV at the slow corner).
@@ -146,9 +148,9 @@ Second review
 
 A second reading of the plan raised three cases without simulation. Cases 1 and 2 were then run
 on the behavioural model, as tests in ``tests/test_second_review.py`` and in the span tables of
-the model study (``make model-study``), and case 3 on the pair study below. All three hold. Each
-failing run is kept as a test in ``tests/test_second_review.py`` and listed as a miss in
-``signoff/pending``, whose reason carries the rule, until the part that fixes it is built.
+the model study (``make model-study``), and case 3 on the pair study below. All three hold. The
+failing runs of cases 1 and 2 were listed as misses until the R1 trim was built. They now run the
+trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that show the failure.
 
 .. list-table::
    :header-rows: 1
@@ -167,9 +169,11 @@ failing run is kept as a test in ``tests/test_second_review.py`` and listed as a
      - By hand, Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF (``python -m lualoopcells.sizing.passives``
        prints 3.125 pF), and 0.708 * 1.66 = 1.18. In the model study's second span table, with
        the input path and integrators at g = 1.66 and the DAC charge fixed, -3 dBFS inputs drive
-       x3 to 843 against a bound of 1.
-     - still open and listed
-     - ``miss:test_second_review.py::test_full_scale_follows_dac_charge``
+       x3 to 841 against a bound of 1 (``test_untrimmed_loop_runs_away_with_the_dac_charge_fixed``).
+       With the R1 trim at the code of its calibration and 0.4 K of drift, the same inputs keep x3
+       within the bound (``test_full_scale_follows_dac_charge``).
+     - met in the model by the R1 trim
+     - none
    * - 2
      - The extended-range correction needs the real integrator gains. The residue passes at
        least integrators 2 and 3, so its scale moves as g squared, and with nominal g in the
@@ -179,9 +183,11 @@ failing run is kept as a test in ``tests/test_second_review.py`` and listed as a
        0.098%. In the model study's first span table at N = 25, with every gain at g = 0.66,
        the 10-bit SQNR is 38.8 dB with the nominal filter, 86.1 dB with the filter at g and
        97.0 dB at nominal. The residue passes all three integrators in the model, and the
-       11 dB that the filter at g still loses is close to 20 log10(0.66^3) = -10.8 dB.
-     - still open and listed
-     - ``miss:test_second_review.py::test_extended_range_uses_measured_gain``
+       11 dB that the filter at g still loses is close to 20 log10(0.66^3) = -10.8 dB. With the R1
+       trim the chip at g = 0.66 runs at k_r = 0.933, and its filter takes the measured k_r and
+       k_r squared (``test_extended_range_uses_measured_gain``, which now passes).
+     - met in the model by the R1 trim and its calibration
+     - none
    * - 3
      - ibias has no tolerance in the pin table. With ibias 20% low the weak-inversion pair
        loses gm, the loaded UGF at the slow corner falls from 3.8 MHz to about 3.0 MHz against
@@ -202,9 +208,9 @@ the fast corner is the lowest, against 55 deg.
 Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
 Continuous-Time Incremental Sigma-Delta ADCs With Extended Range" does in Section V-C, because
 the SCR DAC's step does not follow R. A trim that sets R*Cd = Ts on the first integrator restores
-the full scale, and a C trim does not. This was derived by hand and not simulated. Case 2 can also
-be met digitally with a cancellation filter fitted to the real loop (Section V-D of the same
-paper), which ``release2:fir_optimisation`` holds.
+the full scale, and a C trim does not. Case 2 can also be met digitally with a cancellation
+filter fitted to the real loop (Section V-D of the same paper), which ``release2:fir_optimisation``
+holds.
 
 Pair gm against ibias
 ---------------------
@@ -256,8 +262,9 @@ follows the current almost in proportion.
 Review of the trim and calibration plan
 ---------------------------------------
 
-Findings 11 to 14 of that review belong to the R1 trim, which is not built yet. Finding 15 is
-the bias tolerance.
+Findings 11 to 14 belong to the R1 trim, which is built in the model
+(``python -m lualoopcells.model.calibration``, "Modulator model", R1 trim and gain calibration)
+and in the integrator's schematic. Finding 15 is the bias tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -268,6 +275,69 @@ the bias tolerance.
      - Severity
      - Fix
      - Test or run
+   * - 11
+     - The first calibration runs at the power-on code. At the nominal code k reaches 1.32 at
+       25 C and 1.69 at 125 C, where the loop with a fixed DAC charge runs away, so the reading is
+       meaningless.
+     - high
+     - The trim resets to the longest tap, code 13 of 14, where k_r lies from 0.385 to 0.974
+       over the span. The first pair runs at N = 200 with the nominal filter, the code is
+       confirmed by a second pair, and the chip's filter keeps the confirmed k_r.
+     - The command runs the start-up at 69 values of g from 0.6696 to 1.6947 (k_r from 0.385 to
+       0.974 at power-on). Every run settles in the band, with a gain error of 4.1e-8 at most.
+       ``make check-model`` runs both ends of the span, ``test_start_up_states_stay_bounded``
+       holds the states within UFS/2 over the first 200 cycles, and the tests of
+       ``tests/test_calibration.py`` hold the sequence at a setting just past the ceiling, with
+       readings either side of an edge, with garbled and out-of-range readings and with a search
+       that does not settle.
+   * - 12
+     - A 3-bit trim with uniform steps leaves k_r from 0.91 to 1.09, while the fixed-DAC loop is
+       bounded only to about k = 1.0. Rounding to the nearest code breaks the x3 bound, and
+       rounding down leaves no room for the 0.25%/K drift.
+     - high
+     - Taps in geometric steps with a count and a step from the model. The code is picked with
+       the largest k_r at or below 1, and the states are scaled up to the top of the band that
+       the drift allowance leaves.
+     - The model sets a drift allowance of 0.1% (0.40 K), a floor of k_r = 0.930, 14 taps and a
+       step of 1.0717; 13 taps miss the floor, and twice the allowance needs 16 taps. The top
+       of the band is 1.0011, not the plan's 1.05, because the residue weight bounds the drift
+       first. Scaling to 1.0011 costs 0.04 dB at nominal, against 7.7 dB for 1.05. x3 peaks at
+       0.8997 at the top on the model check's grid and stays within UFS/2 up to k_r = 1.018.
+       ``test_record_is_the_model_choice`` holds the record to the model.
+   * - 13
+     - The residual after an R trim is a full-scale gain error that caps the raw SQNR (0.25%
+       gives 52 dB), and the filter also needs k_r squared for the residue, which a one-point
+       calibration does not measure.
+     - high
+     - Two-point calibration from one reference, filter with k_r and k_r squared, SQNR given
+       fitted and raw, and the gain error after calibration on its own.
+     - Over the span, against 3 dB under the figure at k_r = 1: fitted 51.52 dB (B_ER = 0) and
+       94.70 dB (B_ER = 10) with 0.4 K of drift either way, raw 47.16 and 95.11 dB at
+       calibration; all four meet it. The gain error after calibration is 4.1e-8 in the model
+       and 2.0e-5 after a recalibration slot of N = 25 conversions. Between two slots the raw
+       figure is capped by the drift, 60 dB at 0.1%. ``test_filter_with_measured_gain_is_the_spread_loops_own``
+       holds the filter against the spread loop's own, and
+       ``test_extended_range_uses_measured_gain`` the 10-bit SQNR at g = 0.66.
+   * - 14
+     - Series segments shorted by switches put closed switches away from vcm, where at ss and
+       125 C the on-resistance rises 4.4 times for +100 mV (-59 dB THD at -3 dBFS), and each
+       closed 116 um switch puts 0.48 pF on ``sum``, up to 12% off the UGF at codes no bench runs.
+     - medium
+     - Tap-select string with one switch a tap, each with one end at ``sum``; switches sized for
+       the drift of their on-resistance, not its value; the loop bench also at the code with the
+       most capacitance on ``sum``.
+     - The ``trim_bank`` cell holds the string and 14 switches of 2.1/0.15 um in two fingers,
+       ``sum`` on the inner diffusion. ``python -m lualoopcells.sizing.trim_bank`` gives, at the
+       slow corner, 15.9 kohm at vcm, a drift of 908 ohm over vcm +/- Vref against 1014 ohm (1%
+       of the shortest tap's 101 kohm step), 8.95 pA of leakage a switch against 10 pA, and
+       79.4 fF on ``sum`` at the worst code, 6, against 45 to 79 fF over the codes. The bank and
+       the reset switch leak 0.989 mV into ``sum`` through R1 against 1 mV (finding 21 of the
+       review of the drift-robust compensation).
+       The rows ``unity_gain_frequency_worst_code`` and ``phase_margin_worst_code`` pass on the
+       schematic at every corner (3.55 MHz and 63.7 deg at worst). With ss devices at -40 C and
+       1.62 V the switch reaches 139 kohm and drifts 249% of a step, which no nfet_01v8 within the
+       leakage limit meets; listed as
+       ``miss:test_trim_bank.py::test_switch_drift_holds_with_ss_devices_cold``.
    * - 15
      - With ibias 20% low the weak-inversion pair loses 20% of gm, and the slow-corner UGF falls
        from about 3.8 to 3.0 MHz against 3.2 MHz. Rz gm6 falls too, which moves the zero.

@@ -39,18 +39,36 @@ generators is refused in the same way. The kit is $PDK where it is set, else sky
 
 ## Op-amp and integrator schematics
 
-The op-amp (`ota`), the reset switch and the integrator have schematics and no layout yet. The
-build renders them from their sizing records into build/spice, with the loop, supply, noise, step
-and mismatch benches in build/benches. doc/opamp.md gives the op-amp's design, its hand sizing and the bench figures.
+The op-amp (`ota`), the reset switch, the R1 trim bank and the integrator have schematics and no
+layout yet. The build renders them from their sizing records into build/spice, with the loop,
+supply, noise, step and mismatch benches in build/benches. doc/opamp.md gives the op-amp's
+design, its hand sizing and the bench figures.
 
 | Cell | Pins | Content |
 |---|---|---|
 | ota | inp, inn, out, ibias, vdd, vss | `input_pair` and `current_mirror`, the PMOS load M3/M4 and second stage M6 (0.65/1.8 um units, 5, 5 and 20), Cc of four 10.5 um MiM units and Rz of 36 kohm res_xhigh_po (lualoopcells/sizing/ota.json) |
 | reset_switch | d, s, g, b | one nfet_01v8, 1/0.5 um (lualoopcells/sizing/switches.py) |
-| integrator | vin, sum, out, vcm, reset, ibias, vdd, vss | the op-amp with its + input at vcm, R1 of 2 Mohm res_xhigh_po from vin to sum, C1 of 16 MiM units of 10 x 10 um from sum to out, and the reset switch across C1 |
+| trim_bank | vin, sum, trim0 to trimN-1, vss | R1 as a string of res_xhigh_po_0p69 segments from vin to the last of N taps, and one nfet_01v8 of 2.1/0.15 um in two fingers from each tap to sum (lualoopcells/sizing/trim.json, switches.py) |
+| integrator | vin, sum, out, vcm, reset, ibias, trim0 to trimN-1, vdd, vss | the op-amp with its + input at vcm, the trim bank as R1 from vin to sum, C1 of 16 MiM units of 10 x 10 um from sum to out, and the reset switch across C1 |
 
-The integrator's trim lines join the pin table with the R1 trim bank. Every MOS instance carries
-the junction areas and perimeters of the finger rows that will draw it.
+The model's trim record, lualoopcells/sizing/trim.json, gives the number of taps N, the ratio
+between neighbouring taps and the nominal code. Tap j lies R1 step^(j - nominal) from vin, so the
+nominal tap keeps R1 at 2 Mohm. Each segment's length comes from the kit's expression and makes up
+the rounding of the segments before it, so every tap meets its target within half a 5 nm grid
+step of body. Line trimK high closes the switch of tap K, and exactly one line is high at a time.
+The switches' body and the resistors' substrate are on vss.
+
+Every MOS instance carries the junction areas and perimeters of the finger rows that will draw it.
+A trim switch has sum on the inner diffusion of its two fingers, so it adds only one diffusion of
+half its width to the leakage on sum.
+
+Every bench deck sets `.param code` to the nominal code, code 5 of 14 taps with the committed
+record, drives each trim line from its own source, and prints the code as `trim_code`. The rows
+`unity_gain_frequency_worst_code` and `phase_margin_worst_code` run the loop bench at the code that
+closes the most capacitance onto sum, code 6. `.venv/bin/python -m lualoopcells.sizing.trim_bank`
+runs the switch's look-ups at the slow corner and, for information, with ss devices at -40 C and
+1.62 V. It prints the candidate switches, the on-resistance and capacitance on sum at every code,
+the leakage on sum with the reset switch, and each check with its margin.
 
 `make sizing` runs the op-amp's hand sizing at every corner and prints each review check with
 its margin. `python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
@@ -62,10 +80,15 @@ the step bench also prints M6's least current. `make mismatch-500` runs the mism
 
 lualoopcells/model holds the behavioural model of the third-order single-bit CIFF+IFF modulator
 with its SCR feedback DAC: the NTF synthesis, the loop's coefficients, an exact simulation of
-every conversion from reset, the noise-cancellation filter and the extended-range quantiser. The
-coefficients, the first integrator's gain and the model's checks are in doc/model.md.
-`make check-model` runs those checks in a few seconds, and `make model-study` prints the study's
-tables (SQNR against N and B_ER, the R*C span), redraws doc/figures and times the model.
+every conversion from reset, the noise-cancellation filter and the extended-range quantiser. It
+also holds the R1 trim and its calibration: 14 taps in steps of 1.0717, chosen by the model, the
+power-on calibration from the longest tap, and the recalibration slots that follow the
+resistor's drift. The coefficients, the first integrator's gain, the trim and the model's checks
+are in doc/model.md. `make check-model` runs those checks in a few seconds, and
+`make model-study` prints the study's tables (SQNR against N and B_ER, the R*C span, the trim
+and calibration), redraws doc/figures and times the model.
+`.venv/bin/python -m lualoopcells.model.calibration --write` writes the trim that the model
+chooses to lualoopcells/sizing/trim.json, from which the integrator's schematic is drawn.
 
 ## Getting started
 
