@@ -48,7 +48,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - The noise bench reads R1 at the operating point from a 10 mV step of ``vin`` and adds
        its 4kTR over the band. A lone res_xhigh_po read the same way gives 4kTR within 2%
        (``test_lone_resistor_noise_is_its_4ktr``). In ``signoff run signoff/integrator.toml``
-       the bench gives 22.4 uV at the slow corner, of which R1 (2.30 Mohm there) is 14.2 uV.
+       the bench gives 22.4 uV at the slow corner, of which R1 (2.31 Mohm there) is 14.3 uV.
    * - 3
      - The flicker budget was half the kit's. With NOIA 2.5e42 and EF 0.84 a 20 um2 pair gives
        20 to 23 uV over the band and the total 23 to 26 uV against 30 uV.
@@ -79,7 +79,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        (``test_rising_crossing_first_gives_the_falling_one``,
        ``test_falling_crossing_first_gives_the_falling_one``). The bench also breaks the loop
        at the op-amp's input and takes the last crossing there. In ``signoff run
-       signoff/integrator.toml`` the two agree within 0.05% and 0.02 deg at every corner
+       signoff/integrator.toml`` the two agree within 0.03% and 0.008 deg at every corner
        (rows ``unity_gain_frequency_methods`` and ``phase_margin_methods``), and a loop that
        crosses back up would part them (``test_last_crossing_differs_where_the_loop_rises_again``).
    * - 6
@@ -105,7 +105,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        of its 36 kohm. Rz is 2.3/gm6 there, not 1.5/gm6, because the output's 1.33 pF against
        Cc's 0.9 pF moves the second pole ("Op-amp", Choices). A MOS in triode was tried and
        lost the margin at the slow corner. On the loop bench the worst phase margin is
-       62.3 deg (fast corner, ibias 1.8 uA).
+       63.7 deg (fast corner, ibias 1.8 uA).
    * - 8
      - The SCR DAC's peak current (about 10*Vref/R) flows through C into the op-amp output. With
        a reference near VDD/2 it exceeds the sink and M6 cuts off on every pulse.
@@ -115,8 +115,8 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need 4.7 uA.
        ``make sizing``, check 5: M7 sinks 6.1 uA at the worst corner with ibias 1.2 uA, and
        ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The step bench drives
-       the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.05 uA at least (fast
-       corner) and ``sum`` moves 38 mV at most (slow), printed by
+       the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.09 uA at least (fast
+       corner) and ``sum`` moves 37 mV at most (slow), printed by
        ``python -m lualoopcells.benches step --corner fast --ibias 1.2e-6`` and held by
        ``test_m6_stays_on_through_the_dac_pulse_with_ibias_low``.
    * - 9
@@ -194,7 +194,7 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
        3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
      - In the pair study below, gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to
        3.07 MHz, under the limit. The op-amp was then sized at 1.2 uA. The loop bench on the
-       integrator's schematic gives 3.65 MHz at the slow corner and 1.2 uA
+       integrator's schematic gives 3.54 MHz at the slow corner and 1.2 uA
        (``test_ugf_at_low_bias``, which now passes), and M7 sinks 6.1 uA against a need of
        4.7 uA (``test_sink_at_low_bias``).
      - met on the schematic
@@ -202,7 +202,7 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
        and ``integrator:spec:phase_margin_low_bias``, until the layout exists
 
 Note that the UGF projection scales only gm1. With ibias low the second stage also runs 20% lower,
-which moves the second pole down. The loop bench reads the phase margin at 1.2 uA: 63.7 deg at
+which moves the second pole down. The loop bench reads the phase margin at 1.2 uA: 64.2 deg at
 the fast corner is the lowest, against 55 deg.
 
 Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
@@ -346,8 +346,8 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
        1.8 uA for the supply current. Project rows at 1.2 uA and 1.8 uA hold the loop and
        supply figures against the same limits.
      - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz by hand at the slow corner) and the
-       supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.65 MHz,
-       67.0 dB and 63.7 deg at worst with ibias 1.2 uA, and 62.3 deg at 1.8 uA
+       supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.54 MHz,
+       67.0 dB and 64.2 deg at worst with ibias 1.2 uA, and 63.7 deg at 1.8 uA
        (``signoff run signoff/integrator.toml --only spec -v``). The mismatch bench passes 40 of
        40 samples at the slow corner with ibias 1.2 uA and with 1.8 uA in the same run. The
        rows stay listed as ``integrator:spec:*_low_bias`` and ``*_high_bias`` until the layout

@@ -300,6 +300,20 @@ def test_model_check_fails_when_the_grid_finds_x3_past_the_bound(monkeypatch, ca
     assert "FAIL  x3_bound" in capsys.readouterr().out
 
 
+def test_model_check_goes_on_past_a_calibration_that_fails(monkeypatch, capsys):
+    """A filter broken like the planted beta_sign fault garbles the calibration's reading, and the
+    SQNR check must still run and print its phrase."""
+    def refused(read, trim):
+        raise ModelError("the calibration reading 0.374 at code 13 lies outside 0.3771 to 0.9934")
+
+    monkeypatch.setattr(check, "calibrate", refused)
+    monkeypatch.setattr(check, "sqnr_at", lambda loop, cycles, bits: 13.7)
+    assert check.main() == 1
+    out = capsys.readouterr().out
+    assert "FAIL  calibration_g0.6696: the calibration reading" in out
+    assert check.FLOOR_PHRASE in out
+
+
 def test_model_check_fails_when_the_model_cannot_be_built(monkeypatch, capsys):
     def broken():
         raise ModelError("the bisection for the NTF cutoff did not narrow")

@@ -266,8 +266,7 @@ def trimmed_sqnr(loop, true_gain, filter_gain, bits, cycles=AIM_CYCLES, dbfs=AIM
     inputs = held_sine(amplitude(dbfs), conversions, 0.25)
     run = convert(loop.with_gain(true_gain, dac_follows=False), inputs, cycles)
     values = estimate(loop, run, bits, gain=filter_gain, residue_weight=filter_gain**2)
-    with np.errstate(all="ignore"):
-        return fitted_sqnr_db(values, inputs, amplitude(dbfs)), sqnr_db(values, inputs, amplitude(dbfs))
+    return fitted_sqnr_db(values, inputs, amplitude(dbfs)), sqnr_db(values, inputs, amplitude(dbfs))
 
 
 def x3_peak(loop, gain):

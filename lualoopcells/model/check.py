@@ -139,9 +139,14 @@ def run_checks():
            f"x3 peak {peaks[2]:.4f} at {abs(worst[2]) / largest:.4%} of the largest input with k_r = {top:.5f}, the top "
            f"of the trimmed band, DAC charge fixed (x1 {peaks[0]:.4f}, x2 {peaks[1]:.4f})")
 
+    # A calibration that fails is this check's failure, and the checks after it still run.
     trim = load_trim()
     for g in span():
-        calibration = calibrate(chip(loop, g, trim), trim)
+        try:
+            calibration = calibrate(chip(loop, g, trim), trim)
+        except ModelError as error:
+            report(f"calibration_g{g:.4f}", False, str(error))
+            continue
         gain = g / trim.factor(calibration.code)
         report(f"calibration_g{g:.4f}", in_band(gain, trim) and within(abs(calibration.gain / gain - 1), CALIBRATION_ERROR),
                f"power-on code {trim.power_on} read {calibration.readings[0][1]:.5f}, code {calibration.code} "

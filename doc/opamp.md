@@ -43,7 +43,7 @@ for this sizing, and the current_mirror cell still passes drc, lvs and pex.
   leaves the input total at 22.2 uV against 30 uV. The model note ("Component values") gives the
   trade.
 - **Current split.** The tail is 2.5 ibias and the sink 5 ibias. The sink keeps 1.4 uA of margin
-  over its need at the worst corner, and the tail sets a slow-corner UGF of 3.65 MHz at 1.2 uA.
+  over its need at the worst corner, and the tail sets a slow-corner UGF of 3.54 MHz at 1.2 uA.
 - **PMOS unit.** L = 1.8 um with 0.65 um units keeps M6's gate small (the first stage's output
   node is 145 fF), because the third pole, Rz with that node, limits the phase margin. The load's
   mismatch sets most of the offset sigma, and 5 units of 0.65/1.8 um leave |systematic| +
@@ -72,14 +72,14 @@ alone.
 | Corner | Figure at ibias 1.2 uA | Hand | Bench |
 |---|---|---|---|
 | typical | DC gain | 69.1 dB | 69.1 dB |
-| typical | UGF | 4.89 MHz | 5.25 MHz |
-| typical | phase margin | 69.4 deg | 69.8 deg |
+| typical | UGF | 4.89 MHz | 5.09 MHz |
+| typical | phase margin | 69.4 deg | 70.3 deg |
 | slow | DC gain | 66.3 dB | 67.0 dB |
-| slow | UGF | 3.53 MHz | 3.65 MHz |
-| slow | phase margin | 73.3 deg | 74.5 deg |
+| slow | UGF | 3.53 MHz | 3.54 MHz |
+| slow | phase margin | 73.3 deg | 74.8 deg |
 | fast | DC gain | 71.3 dB | 70.2 dB |
-| fast | UGF | 6.28 MHz | 6.89 MHz |
-| fast | phase margin | 64.4 deg | 63.7 deg |
+| fast | UGF | 6.28 MHz | 6.69 MHz |
+| fast | phase margin | 64.4 deg | 64.2 deg |
 
 | Corner | Supply current at ibias 1.8 uA | Hand | Bench |
 |---|---|---|---|
@@ -89,14 +89,14 @@ alone.
 
 The hand model takes the poles of the two stages, the third pole of Rz with the first stage's
 node, the mirror's pole-zero doublet and the feedback factor C1/(C1 + C_sum). Each corner's MiM
-and sheet resistance come from the kit's corner files. It reads the UGF 3% to 9% low at 1.2 uA.
+and sheet resistance come from the kit's corner files. It reads the UGF 0.3% to 6% low at 1.2 uA.
 The widest gap is at the fast corner with ibias 1.8 uA, 10.0 MHz and 67.0 deg by hand against
-12.2 MHz and 62.3 deg on the bench. No figure differs by a factor near 2 or in sign.
+11.8 MHz and 63.7 deg on the bench. No figure differs by a factor near 2 or in sign.
 
-The bench figures at the nominal 1.5 uA are 69.9, 67.6 and 71.1 dB of gain, 7.20, 4.96 and
-9.28 MHz of UGF and 71.1, 77.2 and 64.5 deg of phase margin at the typical, slow and fast corners.
-The worst phase margin over the bias tolerance is 62.3 deg at the fast corner with ibias 1.8 uA.
-With the reset switch closed it is 60.2 deg, at the same corner and bias.
+The bench figures at the nominal 1.5 uA are 69.9, 67.7 and 71.1 dB of gain, 6.96, 4.80 and
+9.00 MHz of UGF and 71.9, 77.8 and 65.4 deg of phase margin at the typical, slow and fast corners.
+The worst phase margin over the bias tolerance is 63.7 deg at the fast corner with ibias 1.8 uA.
+With the reset switch closed it is 60.6 deg, at the same corner with ibias 1.2 uA.
 
 ## How the loop bench measures
 
@@ -130,8 +130,8 @@ Figures from `signoff run signoff/integrator.toml` at ibias 1.5 uA, with the han
 
 | Corner | R1 read | Devices | Total | Hand total |
 |---|---|---|---|---|
-| typical | 2.00 Mohm | 14.7 uV | 18.7 uV | 18.8 uV |
-| slow | 2.30 Mohm | 17.3 uV | 22.4 uV | 22.2 uV |
+| typical | 2.01 Mohm | 14.7 uV | 18.7 uV | 18.8 uV |
+| slow | 2.31 Mohm | 17.3 uV | 22.4 uV | 22.2 uV |
 | fast | 1.70 Mohm | 13.2 uV | 16.2 uV | 16.4 uV |
 
 The input_noise row (30 uV) is met on the schematic with 7.6 uV to spare at the slow corner. The
@@ -155,11 +155,11 @@ at each corner, and M6's least current from `python -m lualoopcells.benches step
 
 | Corner | Slope error | Output range | sum excursion | Settling error | M6 least |
 |---|---|---|---|---|---|
-| typical | -0.4% | 0.696 to 0.923 V | 32.8 mV | 5.0e-5 | 2.57 uA |
-| slow | -23.8% | 0.646 to 0.858 V | 38.2 mV | 5.1e-5 | 2.98 uA |
-| fast | +34.2% | 0.723 to 0.991 V | 29.8 mV | 4.9e-5 | 2.05 uA |
+| typical | -0.7% | 0.697 to 0.924 V | 32.0 mV | 5.0e-5 | 2.62 uA |
+| slow | -24.8% | 0.649 to 0.862 V | 37.2 mV | 5.1e-5 | 3.05 uA |
+| fast | +34.0% | 0.723 to 0.991 V | 29.1 mV | 4.9e-5 | 2.09 uA |
 
-M6 stays on through the pulse at every corner (finding 8), with 2.05 uA left at the fast corner
+M6 stays on through the pulse at every corner (finding 8), with 2.09 uA left at the fast corner
 against about 6 uA at rest. The slope error at the slow and fast corners is the R*C spread of the
 kit's res and cap corners, which the R1 trim removes. The project row `step_settling_low_bias`
 holds the settling error at 1e-3 or less at every corner.
@@ -189,10 +189,10 @@ Every kind of figure is measured a second way at one point or more.
 
 | Figure | Second method | Agreement | Where |
 |---|---|---|---|
-| DC gain by loop probe | slope of the unity-feedback copy opened at its inverting input, 20 uV either side of its balance point | 0.0031 dB at most | row `dc_gain_methods` (0.5 dB), every corner and bias |
-| UGF and phase margin | the same loop broken at the op-amp's inverting input, last crossing of unit magnitude, wrapped phase | 0.05% and 0.02 deg at most | rows `unity_gain_frequency_methods` (2%) and `phase_margin_methods` (1 deg) |
-| R*C | the step bench's ramp against R1 and the drawn C1 | -0.3% (typical, 1.5 uA) | `test_step_ramp_follows_r1_c1_of_the_records`, within 1% |
-| noise | the hand sum of `make sizing` | 0.6% (slow) | `test_noise_bench_against_the_hand_sum`, within 20% |
+| DC gain by loop probe | slope of the unity-feedback copy opened at its inverting input, 20 uV either side of its balance point | 0.0015 dB at most | row `dc_gain_methods` (0.5 dB), every corner and bias |
+| UGF and phase margin | the same loop broken at the op-amp's inverting input, last crossing of unit magnitude, wrapped phase | 0.03% and 0.008 deg at most | rows `unity_gain_frequency_methods` (2%) and `phase_margin_methods` (1 deg) |
+| R*C | the step bench's ramp against R1 and the drawn C1 | -0.6% (typical, 1.5 uA) | `test_step_ramp_follows_r1_c1_of_the_records`, within 1% |
+| noise | the hand sum of `make sizing` | 0.9% (slow) | `test_noise_bench_against_the_hand_sum`, within 20% |
 | R1's noise | a lone res_xhigh_po read the same way, against 4kTR | within 2% | `test_lone_resistor_noise_is_its_4ktr` |
 | supply current | M3, M4 and M6 drain currents and ibias at the operating point | equal to six digits | `test_supply_is_the_sum_of_its_branches` (typical) |
 
@@ -235,8 +235,8 @@ note (`taskset -c 0,1 make sizing`).
 | Aim, at the worst corner and bias | Bench | Met |
 |---|---|---|
 | DC gain of 66 dB or more | 67.0 dB (slow, 1.2 uA) | yes |
-| UGF of 3.5 MHz or more | 3.65 MHz (slow, 1.2 uA) | yes |
-| phase margin of 60 deg or more | 62.3 deg (fast, 1.8 uA) | yes |
+| UGF of 3.5 MHz or more | 3.54 MHz (slow, 1.2 uA) | yes |
+| phase margin of 60 deg or more | 63.7 deg (fast, 1.8 uA) | yes |
 | supply current of 15 uA or less at the fast corner, 1.98 V and ibias 1.8 uA | 15.05 uA | no, 0.05 uA over |
 
 The supply aim is missed by 0.3%. A sink of 4.5 ibias (18 units, with M6 at 18 units) met it at
