@@ -283,8 +283,7 @@ def test_overload_is_the_last_gain_within_the_bound(monkeypatch, loop):
         calibration.overload_gain(loop, start=1.0, steps=10)
 
 
-def point(g, fitted, raw, peak, gain_error=0.0):
-    true_gain = 0.95
+def point(g, fitted, raw, peak, gain_error=0.0, true_gain=0.95):
     keys = [(bits, warming) for bits in (0, 10) for warming in (0.0, 0.4, -0.4)]
     return SpanPoint(g, 3, true_gain * (1 + gain_error), true_gain, dict.fromkeys(keys, fitted),
                      dict.fromkeys(keys, raw), peak)
@@ -292,8 +291,11 @@ def point(g, fitted, raw, peak, gain_error=0.0):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_takes_the_worst_in_either_order(order):
-    points = [point(0.7, 51.0, 47.0, 0.40, 1e-8), point(1.2, 52.0, 46.0, 0.62, 3e-8)][::order]
+    points = [point(0.7, 51.0, 47.0, 0.40, 1e-8, 0.94), point(1.2, 52.0, 46.0, 0.62, 3e-8, 0.99)][::order]
     summary = span_summary(points, 0.4)
+    # 0.94 / (1 + 0.0025 * 0.4) and 0.99 / (1 - 0.0025 * 0.4)
+    assert summary["lowest_gain"] == pytest.approx(0.939061, abs=1e-6)
+    assert summary["highest_gain"] == pytest.approx(0.990991, abs=1e-6)
     assert summary["least_fitted"] == {0: 51.0, 10: 51.0}
     assert summary["least_raw"] == {0: 46.0, 10: 46.0}
     assert summary["largest_peak"] == pytest.approx(0.62)
@@ -330,3 +332,14 @@ def test_span_point_at_nominal(loop, trim):
     assert result.gain_error < CALIBRATION_ERROR
     assert result.fitted[(10, 0.0)] > result.fitted[(0, 0.0)] > 45
     assert result.x3_peak <= FULL_SCALE / 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_scaling_takes_each_states_worst_gain_in_either_order(monkeypatch, loop, order):
+    from lualoopcells.model import design as design_module
+
+    peaks = {0.95: np.array([0.5, 0.9, 0.3]), 1.001: np.array([0.7, 0.2, 0.8])}
+    monkeypatch.setattr(design_module, "worst_inputs",
+                        lambda spread, largest, cycles: peaks[round(spread.c[1] / loop.c[1], 6)])
+    gains = list(peaks)[::order]
+    assert design_module.band_peaks(loop, gains) == pytest.approx([0.7, 0.9, 0.8])

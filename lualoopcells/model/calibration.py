@@ -306,7 +306,8 @@ def span_point(loop, trim, g, bits=(0, 10), kelvin=None, conversions=AIM_CONVERS
 
 def span_summary(points, kelvin):
     """Least fitted SQNR over the drift either way, least raw SQNR at calibration, for each bits;
-    largest x3 peak and gain error after calibration; over every point of a span run."""
+    largest x3 peak and gain error after calibration; lowest and highest k_r that the drift
+    reaches; over every point of a span run."""
     if not points:
         raise CalibrationError("the span run has no points")
     bits = sorted({key[0] for point in points for key in point.fitted})
@@ -316,9 +317,11 @@ def span_summary(points, kelvin):
         "least_raw": {count: min(point.raw[(count, 0.0)] for point in points) for count in bits},
         "largest_peak": max(point.x3_peak for point in points),
         "largest_gain_error": max(point.gain_error for point in points),
+        "lowest_gain": min(drifted(point.true_gain, -kelvin) for point in points),
+        "highest_gain": max(drifted(point.true_gain, kelvin) for point in points),
     }
     figures = [*summary["least_fitted"].values(), *summary["least_raw"].values(), summary["largest_peak"],
-               summary["largest_gain_error"]]
+               summary["largest_gain_error"], summary["lowest_gain"], summary["highest_gain"]]
     if not all(math.isfinite(value) for value in figures):
         raise CalibrationError("a figure of the span run is not a number")
     return summary
@@ -488,7 +491,8 @@ def report(write=False):
               f"{nominal[('fitted', bits)] - SQNR_LOSS_DB:.2f} dB), least raw SQNR at calibration "
               f"{summary['least_raw'][bits]:.2f} dB (aim {nominal[('raw', bits)] - SQNR_LOSS_DB:.2f} dB)")
     print(f"Largest gain error after calibration: {summary['largest_gain_error']:.2e}; "
-          f"largest x3 peak with the drift: {summary['largest_peak']:.4f} of UFS/2")
+          f"largest x3 peak with the drift: {summary['largest_peak']:.4f} of UFS/2; k_r from "
+          f"{summary['lowest_gain']:.4f} to {summary['highest_gain']:.4f} with the drift")
 
     # RECALIBRATION
     rows = []

@@ -291,7 +291,8 @@ Over every row, against an aim of 3 dB under the same figure at k_r = 1:
 | raw SQNR, B_ER = 10, at calibration | 95.11 dB | 93.97 dB |
 
 The gain error that the power-on calibration leaves is 4.1e-8 at most, the model's own rounding,
-and 2.0e-5 after a slot of N = 25 conversions. The largest x3 peak, at the top of the band after the
+and 2.0e-5 after a slot of N = 25 conversions. With the drift, k_r runs from 0.9322 to 1.0010,
+inside the floor and the top of the band. The largest x3 peak, at the top of the band after the
 drift up, is 0.8998 of UFS/2. The figure below draws the same run with 105 values of g at 2,000
 conversions, beside the untrimmed x3 in steps of 0.005.
 
