@@ -8,6 +8,19 @@ TESTS = Path(__file__).resolve().parent
 PENDING = TESTS.parent / "signoff" / "pending"
 
 
+# MODEL
+@pytest.fixture(scope="session")
+def loop():
+    from lualoopcells.model.design import design
+    return design()
+
+
+@pytest.fixture(scope="session")
+def trim():
+    from lualoopcells.model.calibration import load_trim
+    return load_trim()
+
+
 def node_name(item):
     """FILE::TEST of a collected item, FILE relative to tests/."""
     path = Path(item.path).resolve()

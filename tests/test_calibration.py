@@ -8,23 +8,13 @@ from lualoopcells.model import calibration
 from lualoopcells.model.calibration import (CalibrationError, SpanPoint, Trim, calibrate, check_reading, chip,
                                             choose_trim, drifted, interval_kelvin, load_trim, pick, recalibrate, span,
                                             span_summary)
-from lualoopcells.model.design import CALIBRATION_ERROR, CEILING, FULL_SCALE, band_top, design
+from lualoopcells.model.design import CALIBRATION_ERROR, CEILING, FULL_SCALE, band_top
 from lualoopcells.model.filters import estimate
 from lualoopcells.model.measures import fitted_sqnr_db
 from lualoopcells.model.ntf import ModelError
 from lualoopcells.model.simulate import convert, held_sine
 
 SPREAD = (0.8, 1.25)
-
-
-@pytest.fixture(scope="module")
-def loop():
-    return design()
-
-
-@pytest.fixture(scope="module")
-def trim():
-    return load_trim()
 
 
 def exact_reader(g, trim, offsets=None):

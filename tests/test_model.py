@@ -14,11 +14,6 @@ from lualoopcells.model.simulate import conversion_peaks, convert, held_sine
 LARGEST = design.amplitude(design.MAX_INPUT_DBFS)
 
 
-@pytest.fixture(scope="module")
-def loop():
-    return design.design()
-
-
 # NTF
 def test_ntf_has_zeros_at_dc_and_the_gain_asked():
     zeros, poles = synthesise_ntf(3, 1.5)

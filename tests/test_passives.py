@@ -8,16 +8,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from lualoopcells.model.design import design
 from lualoopcells.sizing import passives
 from lualoopcells.sizing.passives import (LOAD_MIN, TS, VREF, SizingError, check_load, first_load,
                                           integrator_values, length_for, mim_capacitance, resistance,
                                           units_for)
-
-
-@pytest.fixture(scope="module")
-def loop():
-    return design()
 
 
 @pytest.fixture(scope="module")

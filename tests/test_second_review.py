@@ -77,18 +77,6 @@ def test_table_parser_refuses_garbled_number():
 
 
 # MODEL CASES
-@pytest.fixture(scope="module")
-def loop():
-    from lualoopcells.model.design import design
-    return design()
-
-
-@pytest.fixture(scope="module")
-def trim():
-    from lualoopcells.model.calibration import load_trim
-    return load_trim()
-
-
 def calibrated_gain(loop, trim, g):
     """k_r that a chip at g is left with after its power-on calibration, and the k_r it measured."""
     from lualoopcells.model.calibration import calibrate, chip

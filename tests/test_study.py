@@ -8,11 +8,6 @@ from lualoopcells.model.check import sqnr_at
 from lualoopcells.model.ntf import ModelError
 
 
-@pytest.fixture(scope="module")
-def loop():
-    return design.design()
-
-
 # PREDICTION AND SLOPES
 def test_equation_41_against_a_hand_value(loop):
     unequal = replace(loop, b1=2.0, c=(-0.5, -0.4, -0.25))

@@ -12,6 +12,7 @@ from .design import (CEILING, DRIFT_ALLOWANCE, FS_HZ, FULL_SCALE, MAX_INPUT_DBFS
 from .filters import estimate
 from .measures import fitted_sqnr_db, sqnr_db
 from .ntf import ModelError
+from .report import markdown
 from .simulate import convert, held_sine
 
 # SPREAD OF R1 Cd
@@ -382,12 +383,6 @@ def write_record(trim, path=RECORD):
 
 
 # REPORT
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lualoopcells.model.calibration",
                                      description="Choose the R1 trim from the model and run its calibration over the span.")

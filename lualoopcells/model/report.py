@@ -3,6 +3,12 @@ import sys
 from .design import FS_HZ, coefficient_rows, design, first_integrator_gain, ntf
 
 
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
 def coefficient_table(loop):
     lines = ["| Coefficient | Value |", "|---|---|"]
     lines += [f"| {name} | {value:.6g} |" for name, value in coefficient_rows(loop)]

@@ -9,6 +9,7 @@ from .filters import estimate
 from .loop import loop_filter_response
 from .measures import slope_db, sqnr_db
 from .ntf import ModelError, out_of_band_gain
+from .report import markdown
 from .simulate import conversion_peaks, convert, held_sine
 
 # STUDY SETTINGS
@@ -179,12 +180,6 @@ def grid_shortfalls(loop, centre, densities=GRID_DENSITIES, shifts=GRID_SHIFTS, 
             found.append(conversion_peaks(loop, inputs[np.abs(inputs) <= largest], cycles)[:, 2].max())
         rows.append((points, step / largest, x3_slope(loop, cycles) * step / true, float(1 - min(found) / true)))
     return rows
-
-
-def markdown(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def main():
