@@ -47,18 +47,23 @@ def defined_procedures(folder):
     return names
 
 
+def kit_root(name=None):
+    """The kit's folder under PDK_ROOT; $PDK, else sky130A, without a name. No folder is guessed."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set, so no kit can be found")
+    return Path(pdk_root) / (name or default_kit_name())
+
+
 def find_kit(name=None):
     """Locate a process kit under PDK_ROOT and check that its Magic setup has every device generator.
 
     Without a name the kit is $PDK, else sky130A. The generators are looked up in the Tcl files
     beside the magicrc, so a kit that can't draw the cells is refused before Magic starts.
     """
-    if name is None:
-        name = default_kit_name()
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise KitError("PDK_ROOT is not set, so no kit can be found")
-    kit = Kit(name, Path(pdk_root) / name)
+    root = kit_root(name)
+    name = root.name
+    kit = Kit(name, root)
     if not kit.magicrc.is_file():
         raise KitError(f"kit '{name}' has no Magic setup under PDK_ROOT ({kit.magicrc} is missing)")
 
