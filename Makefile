@@ -11,7 +11,7 @@ export MPLBACKEND := Agg
 export OPENBLAS_NUM_THREADS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean check-model model-study sizing mismatch-500
+.PHONY: all layouts test signoff venv clean check-model model-study sizing opamp-figures mismatch-500 help
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -26,6 +26,20 @@ test: venv
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+help:
+	@echo "make all            builds every layout and netlist, then runs sign-off (the default target)"
+	@echo "make layouts        builds every layout and netlist into build/"
+	@echo "make test           runs the test suite"
+	@echo "make signoff        runs sign-off on what build/ holds"
+	@echo "make venv           creates .venv and installs the project with its test packages"
+	@echo "make clean          removes build/, the egg-info and the caches"
+	@echo "make check-model    runs the modulator model's checks"
+	@echo "make model-study    prints the model study's tables, redraws doc/figures and times the model"
+	@echo "make sizing         runs the op-amp's hand sizing at every corner and prints each check"
+	@echo "make opamp-figures  runs the hand sizing and the benches at every corner and bias, rewrites doc/opamp_figures.md"
+	@echo "make mismatch-500   runs the mismatch bench over 500 samples at the slow corner, rewrites doc/mismatch_500.md"
+	@echo "make help           lists these targets"
 
 # VIRTUAL ENVIRONMENT
 venv: $(VENV)/.installed
@@ -48,6 +62,9 @@ check-model: | $(VENV)/.installed
 
 sizing: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.sizing.opamp
+
+opamp-figures: | $(VENV)/.installed
+	$(VENV_PY) -m lualoopcells.opamp_figures
 
 model-study: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.study

@@ -10,8 +10,9 @@ sizing (``make sizing``), the model chooses the trim and calibrates it, and the 
 supply, noise, step and mismatch benches judge the schematics at every corner that the
 specification names. The behavioural model of the modulator
 and the integrators' component values exist as well. A finding whose part is not built names the
-row of ``signoff/pending`` that holds it. "Op-amp" (doc/opamp.md) gives the sizing and its
-figures.
+row of ``signoff/pending`` that holds it. The note "Op-amp" gives the sizing. The note "Op-amp
+figures", which ``make opamp-figures`` writes, gives every figure of the hand sizing and of the
+benches run alone.
 
 Findings on the plan
 --------------------
@@ -47,8 +48,8 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - The bench measures R at the operating point and adds 4kTR over the band.
      - The noise bench reads R1 at the operating point from a 10 mV step of ``vin`` and adds
        its 4kTR over the band. A lone res_xhigh_po read the same way gives 4kTR within 2%
-       (``test_lone_resistor_noise_is_its_4ktr``). In ``signoff run signoff/integrator.toml``
-       the bench gives 22.4 uV at the slow corner, of which R1 (2.31 Mohm there) is 14.3 uV.
+       (``test_lone_resistor_noise_is_its_4ktr``). With ibias 1.5 uA the bench gives 22.4 uV at
+       the slow corner, of which R1 (2.31 Mohm there) is 14.3 uV ("Op-amp figures", Noise).
    * - 3
      - The flicker budget was half the kit's. With NOIA 2.5e42 and EF 0.84 a 20 um2 pair gives
        20 to 23 uV over the band and the total 23 to 26 uV against 30 uV.
@@ -58,9 +59,10 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - The built ``input_pair`` is 80 um2 per device. ``make sizing`` computes the flicker from
        the kit's NOIA and EF and holds the input total at 22.2 uV against 30 uV at the slow
        corner (check 1). The hand density is held against a .noise look-up at 10 Hz within 25%
-       in the command and in ``test_hand_flicker_against_noise_analysis``. The noise bench
-       gives 22.4 uV at the slow corner, within 1% of the hand sum
-       (``test_noise_bench_against_the_hand_sum``).
+       in the command and in ``test_hand_flicker_against_noise_analysis``. With ibias 1.2 uA,
+       the hand sum's bias, the noise bench gives 22.9 uV at the slow corner, 3% above the hand
+       sum ("Op-amp figures", Noise), and ``test_noise_bench_against_the_hand_sum`` holds the
+       two within 20%.
    * - 4
      - The PMOS mirror's VSG is 1.05 to 1.25 V, so at the slow corner the pair keeps only 0.25 to
        0.3 V of VDS, not 0.7 V.
@@ -74,14 +76,17 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        the rising one and fails the UGF row for a measurement reason.
      - medium
      - The bench measures the falling crossing.
-     - The loop bench takes the first falling crossing. ``tests/test_benches.py`` holds the
+     - The loop bench takes the first falling crossing. ``tests/test_measures.py`` holds the
        measure against made-up loop gains that rise first and fall first
        (``test_rising_crossing_first_gives_the_falling_one``,
-       ``test_falling_crossing_first_gives_the_falling_one``). The bench also breaks the loop
-       at the op-amp's input and takes the last crossing there. In ``signoff run
-       signoff/integrator.toml`` the two agree within 0.03% and 0.008 deg at every corner
-       (rows ``unity_gain_frequency_methods`` and ``phase_margin_methods``), and a loop that
-       crosses back up would part them (``test_last_crossing_differs_where_the_loop_rises_again``).
+       ``test_falling_crossing_first_gives_the_falling_one``), and both measures against pole
+       chains of known margin within 0.01 deg (``test_margin_of_a_pole_chain``). The bench
+       also breaks the loop at the op-amp's input and takes the last crossing there. In ``signoff run
+       signoff/integrator.toml`` the rows ``unity_gain_frequency_methods`` and
+       ``phase_margin_methods`` hold the two together at the nominal bias. At every corner and
+       bias they agree within 0.0333% and 0.0079 deg ("Op-amp figures", Second methods), and a
+       loop that crosses back up would part them
+       (``test_last_crossing_differs_where_the_loop_rises_again``).
    * - 6
      - A second stage sized for a pole at 3 GBW puts M6 0.25 to 0.33 V off the mirror's VSG, 2 to
        3 mV of systematic offset, and 3 or more of 40 samples then miss 5 mV with probability 0.2
@@ -91,9 +96,9 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        the slow corner.
      - The built ``input_pair`` is common-centroid with dummies. ``make sizing``, check 3: M6
        has four times M4's units, as 2 M7/M5 asks, and abs(systematic) + 2.3 sigma is 4.18 mV
-       at the slow corner. The mismatch bench passes 40 of 40 samples at the slow corner in
-       ``signoff run signoff/integrator.toml``, with an offset sigma of 1.78 mV, and
-       ``make mismatch-500`` gives the 500-sample yield ("Op-amp", Mismatch).
+       at the slow corner. Sign-off runs the mismatch bench on 40 samples at the slow corner
+       (row ``mismatch_yield``). ``make mismatch-500`` passes 498 of 500 samples with an offset
+       sigma of 1.782 mV ("Mismatch yield at the slow corner, 500 samples", Results).
    * - 7
      - With M6 matched, the second pole sits near 2 GBW and the phase margin rests on Rz. At the
        slow corner Rz falls about 12% in silicon while 1/gm6 rises, and Rz = 1/gm6 gives 58 to
@@ -102,23 +107,23 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - Rz near 1.5/gm6, margin budgeted at the slow corner with the drift applied by hand, MOS
        nulling resistor as the alternative.
      - ``make sizing``, check 4: 65.5 deg at the slow corner and ibias 1.2 uA with Rz at 0.88
-       of its 36 kohm. Rz is 2.3/gm6 there, not 1.5/gm6, because the output's 1.33 pF against
-       Cc's 0.9 pF moves the second pole ("Op-amp", Choices). A MOS in triode was tried and
-       lost the margin at the slow corner. On the loop bench the worst phase margin is
-       63.7 deg (fast corner, ibias 1.8 uA).
+       of its 36 kohm. Rz is 2.33/gm6 there, not 1.5/gm6, because the output's load against Cc
+       moves the second pole ("Op-amp", Choices). A MOS in triode was tried and lost the margin
+       at the slow corner. On the loop bench the worst phase margin is 63.7 deg (fast corner,
+       ibias 1.8 uA).
    * - 8
      - The SCR DAC's peak current (about 10*Vref/R) flows through C into the op-amp output. With
        a reference near VDD/2 it exceeds the sink and M6 cuts off on every pulse.
      - medium
      - Vref = 0.4 V (UFS 0.8 V peak to peak). The sink must be at least twice the peak plus the
        load current.
-     - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need 4.7 uA.
-       ``make sizing``, check 5: M7 sinks 6.1 uA at the worst corner with ibias 1.2 uA, and
-       ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The step bench drives
-       the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.09 uA at least (fast
-       corner) and ``sum`` moves 37 mV at most (slow), printed by
-       ``python -m lualoopcells.benches step --corner fast --ibias 1.2e-6`` and held by
-       ``test_m6_stays_on_through_the_dac_pulse_with_ibias_low``.
+     - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need
+       4.67 uA. ``make sizing``, check 5: with ibias 1.2 uA M7 sinks 6.07 uA at the fast corner,
+       its least, and ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The step
+       bench drives the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.09 uA at
+       least (fast corner) and ``sum`` moves 37.2 mV at most (slow corner) ("Op-amp figures",
+       Step). ``test_m6_stays_on_through_the_dac_pulse_with_ibias_low`` holds M6 on at the slow
+       corner.
    * - 9
      - The stretch modulator row has no corner list, so every sign-off pass runs the
        transistor-level modulator at three corners, and CI had no time for it.
@@ -131,17 +136,19 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        feedforward resistors in parallel drop to about 150 kohm.
      - low
      - The model keeps that load at 300 kohm or more.
-     - The component values put R2 in parallel with Rff1 at 667 kohm, and a test holds the
-       rule at 300 kohm (``tests/test_passives.py``). With that load the loop bench gives
-       67.0 dB at the slow corner and ibias 1.2 uA, on the schematic.
+     - The component values put R2 in parallel with Rff1 at 666.7 kohm
+       (``.venv/bin/python -m lualoopcells.sizing.passives``), and a test holds the rule at
+       300 kohm (``tests/test_passives.py``). With that load the loop bench gives 67.0 dB at the
+       slow corner and ibias 1.2 uA, on the schematic ("Op-amp figures", Loop).
    * - 11
      - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
        14 uA into the second stage, not the 10 uA the plan uses for the sink check.
      - low
      - The op-amp sizing set the mirror to 4, 10 and 20 units of 0.5/2 um, a tail of 2.5 ibias
        and a sink of 5 ibias, and R1 to 2 Mohm, which halves the sink's need.
-     - ``make sizing`` gives 15.4 uA with ibias 1.8 uA at the slow corner, and the supply bench
-       on the schematic the same (``supply_current_high_bias``).
+     - With ibias 1.8 uA the hand sizing gives 15.44 uA at the slow corner, and the supply
+       bench on the schematic 15.44 uA as well ("Op-amp figures", Supply current). Sign-off holds
+       it in the row ``supply_current_high_bias``.
 
 Second review
 -------------
@@ -166,8 +173,9 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
        1/(R*C) = 1.66 of nominal a -3 dBFS input acts as 1.18 of full scale and the loop
        overloads. A span study that scales g, or a C trim, moves input and DAC together and
        misses it.
-     - By hand, Cd = Ts/R = 3.125 us / 1 Mohm = 3.1 pF (``python -m lualoopcells.sizing.passives``
-       prints 3.125 pF), and 0.708 * 1.66 = 1.18. In the model study's second span table, with
+     - By hand, Cd = Ts/R1 = 3.125 us / 2 Mohm = 1.5625 pF
+       (``.venv/bin/python -m lualoopcells.sizing.passives`` prints Cd = 1.562 pF), and
+       0.708 * 1.66 = 1.18. In the model study's second span table, with
        the input path and integrators at g = 1.66 and the DAC charge fixed, -3 dBFS inputs drive
        x3 to 841 against a bound of 1 (``test_untrimmed_loop_runs_away_with_the_dac_charge_fixed``).
        With the R1 trim at the code of its calibration and 0.4 K of drift, the same inputs keep x3
@@ -194,16 +202,16 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
        3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
      - In the pair study below, gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to
        3.07 MHz, under the limit. The op-amp was then sized at 1.2 uA. The loop bench on the
-       integrator's schematic gives 3.54 MHz at the slow corner and 1.2 uA
-       (``test_ugf_at_low_bias``, which now passes), and M7 sinks 6.1 uA against a need of
-       4.7 uA (``test_sink_at_low_bias``).
+       integrator's schematic gives 3.54 MHz at the slow corner and 1.2 uA ("Op-amp figures",
+       Loop, and ``test_ugf_at_low_bias``, which now passes). M7 sinks 6.07 uA at the fast
+       corner, its least, against a need of 4.67 uA (``test_sink_at_low_bias``).
      - met on the schematic
      - ``integrator:spec:dc_gain_low_bias``, ``integrator:spec:unity_gain_frequency_low_bias``
        and ``integrator:spec:phase_margin_low_bias``, until the layout exists
 
 Note that the UGF projection scales only gm1. With ibias low the second stage also runs 20% lower,
-which moves the second pole down. The loop bench reads the phase margin at 1.2 uA: 64.2 deg at
-the fast corner is the lowest, against 55 deg.
+which moves the second pole down. The loop bench reads the phase margin at 1.2 uA, and the lowest
+is 64.2 deg at the fast corner, against 55 deg.
 
 Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
 Continuous-Time Incremental Sigma-Delta ADCs With Extended Range" does in Section V-C, because
@@ -263,8 +271,8 @@ Review of the trim and calibration plan
 ---------------------------------------
 
 Findings 11 to 14 belong to the R1 trim, which is built in the model
-(``python -m lualoopcells.model.calibration``, "Modulator model", R1 trim and gain calibration)
-and in the integrator's schematic. Finding 15 is the bias tolerance.
+(``.venv/bin/python -m lualoopcells.model.calibration``, "Modulator model", R1 trim and gain
+calibration) and in the integrator's schematic. Finding 15 is the bias tolerance.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +291,7 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
      - The trim resets to the longest tap, code 13 of 14, where k_r lies from 0.385 to 0.974
        over the span. The first pair runs at N = 200 with the nominal filter, the code is
        confirmed by a second pair, and the chip's filter keeps the confirmed k_r.
-     - The command runs the start-up at 69 values of g from 0.6696 to 1.6947 (k_r from 0.385 to
+     - The command runs the start-up at 67 values of g from 0.6696 to 1.6947 (k_r from 0.385 to
        0.974 at power-on). Every run settles in the band, with a gain error of 4.1e-8 at most.
        ``make check-model`` runs both ends of the span, ``test_start_up_states_stay_bounded``
        holds the states within UFS/2 over the first 200 cycles, and the tests of
@@ -299,11 +307,12 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
        the largest k_r at or below 1, and the states are scaled up to the top of the band that
        the drift allowance leaves.
      - The model sets a drift allowance of 0.1% (0.40 K), a floor of k_r = 0.930, 14 taps and a
-       step of 1.0717; 13 taps miss the floor, and twice the allowance needs 16 taps. The top
-       of the band is 1.0011, not the plan's 1.05, because the residue weight bounds the drift
-       first. Scaling to 1.0011 costs 0.04 dB at nominal, against 7.7 dB for 1.05. x3 peaks at
-       0.8997 at the top on the model check's grid and stays within UFS/2 up to k_r = 1.018.
-       ``test_record_is_the_model_choice`` holds the record to the model.
+       step of 1.0717. With 13 taps the floor is missed, and twice the allowance needs 16 taps.
+       The top of the band is 1.0011, not the plan's 1.05, because the residue weight bounds the
+       drift first. Scaling to 1.0011 costs 0.04 dB at nominal, against 7.7 dB for 1.05. x3 stays
+       within UFS/2 up to k_r = 1.018, and ``make check-model`` holds it within UFS/2 on its
+       grid at the top of the band. ``test_record_is_the_model_choice`` holds the record to the
+       model.
    * - 13
      - The residual after an R trim is a full-scale gain error that caps the raw SQNR (0.25%
        gives 52 dB), and the filter also needs k_r squared for the residue, which a one-point
@@ -313,11 +322,12 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
        fitted and raw, and the gain error after calibration on its own.
      - Over the span, against 3 dB under the figure at k_r = 1: fitted 51.52 dB (B_ER = 0) and
        94.70 dB (B_ER = 10) with 0.4 K of drift either way, raw 47.16 and 95.11 dB at
-       calibration; all four meet it. The gain error after calibration is 4.1e-8 in the model
-       and 2.0e-5 after a recalibration slot of N = 25 conversions. Between two slots the raw
-       figure is capped by the drift, 60 dB at 0.1%. ``test_filter_with_measured_gain_is_the_spread_loops_own``
-       holds the filter against the spread loop's own, and
-       ``test_extended_range_uses_measured_gain`` the 10-bit SQNR at g = 0.66.
+       calibration, and all four meet it. The gain error after calibration is 4.1e-8 in the
+       model and 2.0e-5 after a recalibration slot of N = 25 conversions. Between two slots the
+       raw figure is capped by the drift, 60 dB at 0.1%.
+       ``test_filter_with_measured_gain_is_the_spread_loops_own`` holds the filter against the
+       spread loop's own, and ``test_extended_range_uses_measured_gain`` the 10-bit SQNR at
+       g = 0.66.
    * - 14
      - Series segments shorted by switches put closed switches away from vcm, where at ss and
        125 C the on-resistance rises 4.4 times for +100 mV (-59 dB THD at -3 dBFS), and each
@@ -327,17 +337,18 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
        the drift of their on-resistance, not its value; the loop bench also at the code with the
        most capacitance on ``sum``.
      - The ``trim_bank`` cell holds the string and 14 switches of 2.1/0.15 um in two fingers,
-       ``sum`` on the inner diffusion. ``python -m lualoopcells.sizing.trim_bank`` gives, at the
-       slow corner, 15.9 kohm at vcm, a drift of 908 ohm over vcm +/- Vref against 1014 ohm (1%
-       of the shortest tap's 101 kohm step), 8.95 pA of leakage a switch against 10 pA, and
-       79.4 fF on ``sum`` at the worst code, 6, against 45 to 79 fF over the codes. The bank and
-       the reset switch leak 0.989 mV into ``sum`` through R1 against 1 mV (finding 21 of the
-       review of the drift-robust compensation).
-       The rows ``unity_gain_frequency_worst_code`` and ``phase_margin_worst_code`` pass on the
-       schematic at every corner (3.55 MHz and 63.7 deg at worst). With ss devices at -40 C and
-       1.62 V the switch reaches 139 kohm and drifts 249% of a step, which no nfet_01v8 within the
-       leakage limit meets; listed as
-       ``miss:test_trim_bank.py::test_switch_drift_holds_with_ss_devices_cold``.
+       ``sum`` on the inner diffusion. ``.venv/bin/python -m lualoopcells.sizing.trim_bank``
+       gives, at the slow corner, 15.9 kohm at vcm, a drift of 908 ohm over vcm +/- Vref against
+       1014 ohm (1% of the shortest tap's 101 kohm step), 8.95 pA of leakage a switch against
+       10 pA, and 79.4 fF on ``sum`` at the worst code, 6, against 45 to 79 fF over the codes.
+       The bank and the reset switch leak 0.989 mV into ``sum`` through R1 against 1 mV
+       (finding 21 of the review of the drift-robust compensation).
+       At code 6 the loop bench gives 3.55 MHz and 63.7 deg at worst over the corners and
+       biases ("Op-amp figures", Worst trim code), against the 3.2 MHz and 55 deg of the rows
+       ``unity_gain_frequency_worst_code`` and ``phase_margin_worst_code``. With ss devices at
+       -40 C and 1.62 V the switch reaches 139 kohm and drifts 249% of a step, which no
+       nfet_01v8 within the leakage limit meets. The row
+       ``miss:test_trim_bank.py::test_switch_drift_holds_with_ss_devices_cold`` lists it.
    * - 15
      - With ibias 20% low the weak-inversion pair loses 20% of gm, and the slow-corner UGF falls
        from about 3.8 to 3.0 MHz against 3.2 MHz. Rz gm6 falls too, which moves the zero.
@@ -347,8 +358,8 @@ and in the integrator's schematic. Finding 15 is the bias tolerance.
        supply figures against the same limits.
      - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz by hand at the slow corner) and the
        supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.54 MHz,
-       67.0 dB and 64.2 deg at worst with ibias 1.2 uA, and 63.7 deg at 1.8 uA
-       (``signoff run signoff/integrator.toml --only spec -v``). The mismatch bench passes 40 of
-       40 samples at the slow corner with ibias 1.2 uA and with 1.8 uA in the same run. The
-       rows stay listed as ``integrator:spec:*_low_bias`` and ``*_high_bias`` until the layout
-       exists.
+       67.0 dB and 64.2 deg at worst with ibias 1.2 uA, and 63.7 deg at 1.8 uA ("Op-amp
+       figures", Loop). Sign-off also runs the mismatch bench on 40 samples at the slow corner
+       with each of the two biases (rows ``mismatch_yield_low_bias`` and
+       ``mismatch_yield_high_bias``). The rows stay listed as ``integrator:spec:*_low_bias`` and
+       ``*_high_bias`` until the layout exists.

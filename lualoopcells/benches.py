@@ -1,18 +1,23 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from . import spice
-from .cells import integrator, ota, reset_switch, schematic, trim_bank
+from . import kit, netlist, spice
+from .cells import integrator, ota, reset_switch, trim_bank
 from .primitives import current_mirror, input_pair
 from .primitives.cells import render_schematic
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
-from .sizing.opamp import BAND
+from .sizing.opamp import record as opamp_record
+from .sizing.opamp.rules import BAND
 from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
 BENCHES = ("loop", "supply", "noise", "step", "mismatch")
 IBIAS_A = 1.5e-6
+# Half to twice nominal takes in the specification's 1.2 to 1.8 uA with room to explore, and
+# refuses a bias typed in the wrong unit. Further out the op-amp is no longer the one its sizing
+# describes. The loop bench gives 14 to 24 deg of phase margin at 5 uA, and the step bench has
+# M6 nearly off through the DAC pulse at 0.5 uA at the fast corner.
+IBIAS_RANGE_A = (IBIAS_A / 2, 2 * IBIAS_A)
 DC_STEP = 20e-6                 # V each side of the balance point, open-loop slope
 EDGE = 10e-9                    # s, source edges and twice the time step
 # M6's current on the schematic; sign-off's copy of the step deck leaves it out, because
@@ -20,6 +25,22 @@ EDGE = 10e-9                    # s, source edges and twice the time step
 M6_CURRENT = {"name": "m6_min_a", "vector": "@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"}
 # cells whose schematics a deck run outside sign-off includes
 CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "trim_bank", "integrator")
+# what the benches read of the integrator's table
+TABLE_KEYS = ("trim", "r1_ohms", "c1", "c1_drawn", "r2_length", "rff1_length", "load", "dac_peak", "ts", "vref")
+
+# UNITS OF THE PRINTED FIGURES
+# A key that starts with an underscore is a suffix. Ratios, codes and flags have the unit 1.
+UNITS = {
+    "_db": "dB", "_hz": "Hz", "_deg": "deg", "_a": "A", "_v": "V", "_ohms": "ohm",
+    "_gap": "1", "_error": "1", "_code": "1", "_pass": "1",
+    "vin_rms_v_devices": "V",
+    "ramp_start": "V", "ramp_stop": "V",
+    "before": "V", "end": "V", "second": "V", "third": "V",     # out around each DAC pulse, numbered by pulse
+}
+
+
+class BenchError(spice.SpiceError):
+    pass
 
 
 def step_times(ts):
@@ -36,8 +57,18 @@ def mismatch_limits(limits=spice.LIMITS):
         raise spice.SpiceError(f"the mismatch_yield row of {limits} has no limits") from None
 
 
+def integrator_table(table=None):
+    """The integrator's table, built when none is given. A caller's table must hold every key."""
+    if table is None:
+        return integrator.values()
+    missing = [key for key in TABLE_KEYS if key not in table]
+    if missing:
+        raise BenchError(f"the integrator table has no {', '.join(missing)}")
+    return table
+
+
 def values(table=None):
-    table = table or integrator.values()
+    table = integrator_table(table)
     ts = table["ts"]
     return {
         "trim": table["trim"],
@@ -62,73 +93,32 @@ def values(table=None):
     }
 
 
-def render(name, header="", table=None, **overrides):
-    """A bench deck. Sign-off's copy has no header; a deck run alone gets models, corner and cells."""
+def check_bench(name):
     if name not in BENCHES:
         raise ValueError(f"no bench named {name}; the benches are {', '.join(BENCHES)}")
-    return schematic.render(f"benches/{name}.sp.j2", header=header, **dict(values(table), **overrides))
+
+
+def render(name, header="", table=None, **overrides):
+    """A bench deck. Sign-off's copy has no header; a deck run alone gets models, corner and cells."""
+    check_bench(name)
+    return netlist.render(f"benches/{name}.sp.j2", header=header, **dict(values(table), **overrides))
 
 
 def schematics(table=None):
     """Every cell's schematic, without drawing a layout."""
-    table = table or integrator.values()
+    table = integrator_table(table)
     return {
         "input_pair": render_schematic(input_pair.CELL, input_pair.PINS, input_pair.devices(INPUT_PAIR)),
         "current_mirror": render_schematic(current_mirror.CELL, current_mirror.PINS, current_mirror.devices(CURRENT_MIRROR)),
-        "ota": ota.netlist(ota.load_record()),
+        "ota": ota.netlist(opamp_record.load_record()),
         "reset_switch": reset_switch.netlist(RESET_SWITCH),
         "trim_bank": trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
         "integrator": integrator.netlist(table),
     }
 
 
-def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
-    """A bench deck that runs outside sign-off at one of the specification's corners, its cells
-    written beside it. The step deck also prints M6's least current here, on the schematic."""
-    kit_root = kit_root or Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    table = integrator.values()
-    includes = []
-    for cell, text in schematics(table).items():
-        path = folder / f"{cell}.spice"
-        path.write_text(text)
-        includes.append(f".include {path.resolve()}")
-    header = spice.header(spice.corners()[corner], kit_root, mismatch) + "\n".join(includes)
-    parameters.setdefault("probes", [M6_CURRENT] if name == "step" else [])
-    return render(name, header=header, table=table, **parameters)
-
-
-def run_alone(name, corner, folder, **parameters):
-    """Run a bench outside sign-off; returns the log."""
-    return spice.run(alone(name, corner, folder, **parameters), folder)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lualoopcells.benches", description="Run one bench on the schematics, outside sign-off.")
-    parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--ibias", type=float, default=IBIAS_A)
-    parser.add_argument("--folder", default="build/bench_runs")
-    options = parser.parse_args(argv)
-    try:
-        log = run_alone(options.bench, options.corner, Path(options.folder) / f"{options.bench}_{options.corner}",
-                        ibias=options.ibias)
-    except (spice.SpiceError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for line in log.splitlines():
-        if spice.VALUE.match(line):
-            print(line.strip())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 def write(out_dir, table=None):
-    table = table or integrator.values()
+    table = integrator_table(table)
     folder = Path(out_dir) / "benches"
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
@@ -137,3 +127,103 @@ def write(out_dir, table=None):
         path.write_text(render(name, table=table))
         paths.append(path)
     return paths
+
+
+# RUNS OUTSIDE SIGN-OFF
+def corner_named(name):
+    corners = spice.corners()
+    if name not in corners:
+        raise BenchError(f"no corner named {name}; the specification's corners are {', '.join(corners)}")
+    return corners[name]
+
+
+def check_bias(ibias):
+    low, high = IBIAS_RANGE_A
+    if not low <= ibias <= high:
+        raise BenchError(f"ibias {ibias:g} A is outside {low:g} to {high:g} A, half to twice the nominal {IBIAS_A:g} A")
+    return ibias
+
+
+def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
+    """A bench deck that runs outside sign-off at one of the specification's corners, its cells
+    written beside it. The step deck also prints M6's least current here, on the schematic."""
+    check_bench(name)
+    corner = corner_named(corner)
+    check_bias(parameters.get("ibias", IBIAS_A))
+    kit_root = kit_root or kit.kit_root()
+
+    # Every text is made before the folder is touched, so a refused run writes nothing.
+    folder = Path(folder)
+    table = integrator.values()
+    texts = {folder / f"{cell}.spice": text for cell, text in schematics(table).items()}
+    includes = [f".include {path.resolve()}" for path in texts]
+    header = spice.header(corner, kit_root, mismatch) + "\n".join(includes)
+    parameters.setdefault("probes", [M6_CURRENT] if name == "step" else [])
+    deck = render(name, header=header, table=table, **parameters)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+    return deck
+
+
+def run_alone(name, corner, folder, **parameters):
+    """Run a bench outside sign-off; returns the log."""
+    return spice.run(alone(name, corner, folder, **parameters), folder)
+
+
+def run_name(bench, corner, ibias):
+    return f"{bench}_{corner}_ibias_{ibias!r}"
+
+
+# FIGURES WITH UNITS
+def unit(name):
+    base = name.rstrip("0123456789")
+    if base in UNITS:
+        return UNITS[base]
+    suffix = "_" + base.rpartition("_")[2]
+    if "_" in base and suffix in UNITS:
+        return UNITS[suffix]
+    raise BenchError(f"the figure {name} has no unit")
+
+
+def figure_lines(log):
+    """One line per printed figure: name, value in one format, and unit."""
+    return [f"{name:<20} = {float(value):12.5e} {unit(name)}" for name, value in spice.VALUE.findall(log)]
+
+
+# COMMAND LINE
+def parser(corners):
+    described = ", ".join(f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res and cap {corner.passives})"
+                          for corner in corners.values())
+    low, high = IBIAS_RANGE_A
+    command = argparse.ArgumentParser(prog=".venv/bin/python -m lualoopcells.benches",
+                                      description="Run one bench on the schematics, outside sign-off.")
+    command.add_argument("bench", choices=BENCHES)
+    command.add_argument("--corner", default="typical", help=f"corner of the specification: {described} (default: %(default)s)")
+    command.add_argument("--ibias", type=float, default=IBIAS_A,
+                        help=f"op-amp bias current in A, from {low:g} to {high:g}, half to twice nominal (default: %(default)g)")
+    command.add_argument("--folder", default="build/bench_runs",
+                        help="where the run folder goes, named by bench, corner and bias (default: %(default)s)")
+    return command
+
+
+def main(argv=None):
+    try:
+        corners = spice.corners()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    options = parser(corners).parse_args(argv)
+    folder = Path(options.folder) / run_name(options.bench, options.corner, options.ibias)
+    try:
+        lines = figure_lines(run_alone(options.bench, options.corner, folder, ibias=options.ibias))
+    except (kit.KitError, spice.SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

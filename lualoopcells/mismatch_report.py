@@ -5,7 +5,6 @@ import statistics
 import subprocess
 import sys
 from dataclasses import dataclass
-from datetime import datetime, timezone
 from pathlib import Path
 
 from . import spice
@@ -17,6 +16,7 @@ BAR_MAX = 60                    # characters in the longest histogram bar
 FIGURES = ("sample_pass", "offset_v", "dc_gain_db", "ugf_hz")
 SAMPLE_FOLDER = re.compile(r"^(?P<where>.+)_sample_(?P<number>[0-9]+)$")
 GENERATOR = "lualoopcells/mismatch_report.py"
+REPOSITORY = spice.ROOT
 
 
 class ReportError(RuntimeError):
@@ -171,16 +171,39 @@ def bars(counts, longest=BAR_MAX):
 
 
 # PROVENANCE
-def git(*words):
-    done = subprocess.run(["git", "-C", str(spice.ROOT), *words], capture_output=True, text=True)
+@dataclass(frozen=True)
+class DesignCommit:
+    name: str
+    date: str
+    changed: bool               # the work tree differs from it outside the report
+
+    def __str__(self):
+        return self.name + (" with uncommitted changes" if self.changed else "")
+
+
+def git(root, *words):
+    try:
+        done = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
+    except OSError as error:
+        raise ReportError(f"cannot run git: {error}") from None
     if done.returncode != 0:
-        raise ReportError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+        raise ReportError(f"git {' '.join(words)} in {root} failed: {done.stderr.strip()}")
     return done.stdout
 
 
-def commit():
-    name = git("rev-parse", "--short", "HEAD").strip()
-    return name + ("+changes" if git("status", "--porcelain").strip() else "")
+def design_commit(root, report):
+    # The report's own commits and edits are left out, so that a rerun on the same design
+    # names the same commit and writes the same file.
+    top = Path(git(root, "rev-parse", "--show-toplevel").strip()).resolve()
+    paths = ["--", ":/"]
+    if Path(report).resolve().is_relative_to(top):
+        paths.append(f":(top,exclude){Path(report).resolve().relative_to(top).as_posix()}")
+
+    found = git(root, "log", "-1", "--date=short", "--format=%h %cd", *paths).split()
+    if len(found) != 2:
+        raise ReportError(f"no commit in {top} changes anything but {report}")
+    changed = bool(git(root, "status", "--porcelain", *paths).strip())
+    return DesignCommit(found[0], found[1], changed)
 
 
 # REPORT
@@ -188,7 +211,7 @@ def millivolts(value):
     return f"{value * 1e3:.3f} mV"
 
 
-def report(run, bounds, command, date, revision):
+def report(run, bounds, command, commit):
     samples = run.samples
     total = len(samples)
     offsets = [sample.offset_v for sample in samples]
@@ -209,13 +232,14 @@ def report(run, bounds, command, date, revision):
         f"A sample passes when its dc gain is at least {bounds.gain_min_db:g} dB, its unity-gain frequency "
         f"at least {bounds.ugf_min_hz / 1e6:g} MHz and its offset within +/-{bounds.offset_max_v * 1e3:g} mV. "
         f"The {ROW} row asks for {bounds.share_min:g} of {bounds.row_samples} samples, and the aim is "
-        f"{AIM:.0%} or more of {total}.",
+        f"{AIM:.0%} or more of {total}. The commit below is the last one that changes anything "
+        "other than this note.",
         "",
         "| Item | Value |",
         "|---|---|",
         f"| Command | `{command}` |",
-        f"| Date | {date} |",
-        f"| Commit | {revision} |",
+        f"| Commit | {commit} |",
+        f"| Commit date | {commit.date} |",
         f"| Corner | {corner.name} |",
         f"| Samples | {total} |",
         "",
@@ -261,7 +285,7 @@ def report(run, bounds, command, date, revision):
 
 # COMMAND
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lualoopcells.mismatch_report",
+    parser = argparse.ArgumentParser(prog=".venv/bin/python -m lualoopcells.mismatch_report",
                                      description="Yield and offset report of a mismatch run of the integrator.")
     parser.add_argument("run", help="signoff sim output folder of the mismatch bench")
     parser.add_argument("--out", required=True, help="Markdown report to write")
@@ -274,9 +298,8 @@ def main(argv=None):
             raise ReportError(f"a sigma needs 2 samples or more, not {arguments.samples}")
         bounds = limits()
         run = read_run(arguments.run, arguments.samples, bounds, spice.corners())
-        date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-        text = report(run, bounds, arguments.command, date, commit())
         out = Path(arguments.out)
+        text = report(run, bounds, arguments.command, design_commit(REPOSITORY, out))
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
     except (ReportError, spice.SpiceError, OSError) as error:

@@ -1,107 +1,11 @@
 import math
-from pathlib import Path
+import re
 
-import jinja2
-import numpy as np
 import pytest
 
-from lualoopcells import benches, spice
-from lualoopcells.cells.schematic import TEMPLATES
+from lualoopcells import benches, kit, spice
 
-CASES = Path(__file__).parent / "cases" / "benches"
 ROWS = {"dc_gain_db": 60, "ugf_hz": 3.2e6, "pm_deg": 55}
-
-
-def render_case(name, **values):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader([TEMPLATES, CASES]), undefined=jinja2.StrictUndefined)
-    return environment.get_template(name).render(**values)
-
-
-def run_case(tmp_path, name, **values):
-    return spice.run(render_case(name, **values), tmp_path)
-
-
-# FALLING CROSSING
-def crossing(response, low, high):
-    """The falling 0 dB crossing of a made-up response between two frequencies, by bisection."""
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(response(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    return low
-
-
-def rising_first(gain, f_zero, f_pole1, f_pole2):
-    def response(f):
-        s = 2j * math.pi * f
-        return gain * (s / (2 * math.pi * f_zero)) / (1 + s / (2 * math.pi * f_zero)) \
-            / (1 + s / (2 * math.pi * f_pole1)) / (1 + s / (2 * math.pi * f_pole2))
-    return response
-
-
-def falling_first(gain, f_pole, f_high):
-    def response(f):
-        s = 2j * math.pi * f
-        return gain / (1 + s / (2 * math.pi * f_pole)) + gain * (s / (2 * math.pi * f_high)) / (1 + s / (2 * math.pi * f_high))
-    return response
-
-
-def values_for(f_zero, f_pole1, f_pole2=None):
-    c = 1e-9
-    return {"c": c, "r_zero": 1 / (2 * math.pi * f_zero * c), "c_pole1": 1 / (2 * math.pi * f_pole1 * 1e3),
-            "c_pole2": 1 / (2 * math.pi * (f_pole2 or 1) * 1e3)}
-
-
-@pytest.mark.parametrize("measure_name", ["falling", "last"])
-def test_rising_crossing_first_gives_the_falling_one(tmp_path, measure_name):
-    # rises through 0 dB at 10 Hz, falls through it near 1 MHz
-    gain, f_zero, f_pole1, f_pole2 = 1000, 10e3, 1e3, 2e6
-    log = run_case(tmp_path, "crossing.sp.j2", order="rising_first", gain=gain, measure_name=measure_name,
-                   **values_for(f_zero, f_pole1, f_pole2))
-    found = spice.figures(log, ["ugf_hz", "pm_deg"])
-    response = rising_first(gain, f_zero, f_pole1, f_pole2)
-    expected = crossing(response, 1e3, 1e9)
-    assert found["ugf_hz"] == pytest.approx(expected, rel=0.01)
-    assert found["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(response(expected))), abs=1.0)
-
-
-def test_falling_crossing_first_gives_the_falling_one(tmp_path):
-    # falls through 0 dB near 1 kHz, rises through it again near 10 MHz
-    gain, f_pole, f_high = 10, 100, 1e8
-    values = values_for(f_high, f_pole)
-    log = run_case(tmp_path, "crossing.sp.j2", order="falling_first", gain=gain, measure_name="falling", **values)
-    found = spice.figures(log, ["ugf_hz", "pm_deg"])
-    response = falling_first(gain, f_pole, f_high)
-    expected = crossing(response, 1, 1e5)
-    assert found["ugf_hz"] == pytest.approx(expected, rel=0.01)
-    assert found["pm_deg"] == pytest.approx(180 + math.degrees(np.angle(response(expected))), abs=1.0)
-
-
-def test_last_crossing_differs_where_the_loop_rises_again(tmp_path):
-    # The second measure takes the rising crossing near 10 MHz, so the gap between the two
-    # measures shows a loop that crosses back up.
-    gain, f_pole, f_high = 10, 100, 1e8
-    log = run_case(tmp_path, "crossing.sp.j2", order="falling_first", gain=gain, measure_name="last",
-                   **values_for(f_high, f_pole))
-    found = spice.figures(log, ["ugf_hz"])
-    response = falling_first(gain, f_pole, f_high)
-    assert found["ugf_hz"] == pytest.approx(crossing(lambda f: 1 / response(f), 1e5, 1e9), rel=0.01)
-
-
-def test_tian_probe_gives_the_known_loop_gain(tmp_path):
-    gain = 1000
-    log = run_case(tmp_path, "tian.sp.j2", gain=gain)
-    found = spice.figures(log, ["gain_at_1k", "gain_at_1meg", "phase_at_1meg"])
-
-    # the driver's 1.1 kohm into 5k || 20k, then the 1/2 divider; the pole sees 1k || 4.1k
-    dc = gain * 4e3 / 5.1e3 * 0.5
-    pole = 1 / (2 * math.pi * (1e3 * 4.1e3 / 5.1e3) * 1e-9)
-    expected = lambda f: dc / (1 + 1j * f / pole)
-    assert found["gain_at_1k"] == pytest.approx(abs(expected(1e3)), rel=0.01)
-    assert found["gain_at_1meg"] == pytest.approx(abs(expected(1e6)), rel=0.01)
-    assert found["phase_at_1meg"] == pytest.approx(math.degrees(np.angle(expected(1e6))), abs=1.0)
 
 
 # DECKS
@@ -138,32 +42,13 @@ def test_supply_is_printed_positive_and_near_the_mirror_sum(tmp_path):
 
 
 # NOISE
-def header_at(corner_name):
-    from lualoopcells.sizing import opamp
-    return spice.header(spice.corners()[corner_name], opamp.kit_root())
-
-
-def test_lone_resistor_noise_is_its_4ktr(tmp_path):
-    from lualoopcells.sizing import opamp, passives
-
-    length = 634.0
-    log = spice.run(render_case("lone_resistor.sp.j2", header=header_at("typical"), length=length,
-                                band=benches.BAND), tmp_path)
-    found = spice.figures(log, ["lone_ohms", "vin_rms_v", "vin_rms_v_devices"])
-    ohms = passives.resistance(length)
-    assert found["lone_ohms"] == pytest.approx(ohms, rel=0.01)
-    by_hand = math.sqrt(4 * opamp.BOLTZMANN * 300.15 * ohms * (benches.BAND[1] - benches.BAND[0]))
-    assert found["vin_rms_v"] == pytest.approx(by_hand, rel=0.02)
-    # the heads alone, which ngspice does give noise
-    assert found["vin_rms_v_devices"] < 0.05 * by_hand
-
-
 def test_noise_bench_against_the_hand_sum(tmp_path):
-    from lualoopcells.sizing import opamp
+    from lualoopcells.kit import kit_root
+    from lualoopcells.sizing.opamp import hand, lookups, rules
 
-    corner = spice.corners()[opamp.SLOW]
-    sizing = opamp.size(opamp.look_up(corner, opamp.kit_root(), tmp_path / "lookup"), opamp.integrator_load())
-    log = benches.run_alone("noise", opamp.SLOW, tmp_path / "bench")
+    corner = spice.corners()[rules.SLOW]
+    sizing = hand.size(lookups.look_up(corner, kit_root(), tmp_path / "lookup"), hand.integrator_load())
+    log = benches.run_alone("noise", rules.SLOW, tmp_path / "bench")
     found = spice.figures(log, ["vin_rms_v", "vin_rms_v_devices", "r1_ohms"])
     assert found["vin_rms_v"] == pytest.approx(sizing.noise, rel=0.2)
     assert found["vin_rms_v_devices"] == pytest.approx(sizing.opamp_noise, rel=0.2)
@@ -235,3 +120,135 @@ def test_mismatch_limits_come_from_the_row(tmp_path):
     broken.write_text(row + row)
     with pytest.raises(spice.SpiceError):
         benches.mismatch_limits(broken)
+
+
+# INTEGRATOR TABLE
+def test_a_callers_table_is_used(tmp_path):
+    table = benches.integrator_table()
+    table["r2_length"] = 123.0
+    table["c1"] = dict(table["c1"], units=7)
+    assert benches.values(table)["r2_length"] == 123.0
+    assert "L=123 " in benches.render("loop", table=table)
+    assert " m=7" in benches.schematics(table)["integrator"]
+    for path in benches.write(tmp_path, table):
+        assert "L=123 " in path.read_text()
+
+
+@pytest.mark.parametrize("table", [{}, {"ts": 1e-6}], ids=["empty", "partial"])
+def test_an_empty_or_partial_table_is_refused(tmp_path, table):
+    for make in (benches.values, benches.schematics, lambda given: benches.write(tmp_path, given)):
+        with pytest.raises(benches.BenchError, match="integrator table has no"):
+            make(table)
+    assert not list(tmp_path.iterdir())
+
+
+# UNITS
+def printed_names(deck):
+    names = re.findall(r'^echo "(\w+) = ', deck, re.M)
+    return names + re.findall(r"^meas \w+ (\w+) ", deck, re.M)
+
+
+@pytest.mark.parametrize("name", benches.BENCHES)
+def test_every_printed_figure_has_a_unit(name):
+    deck = benches.render(name, probes=[benches.M6_CURRENT] if name == "step" else [])
+    names = printed_names(deck)
+    assert len(names) == len([line for line in deck.splitlines() if line.startswith(("echo ", "meas "))])
+    for figure in names:
+        assert benches.unit(figure)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("dc_gain_db", "dB"), ("ugf_hz", "Hz"), ("pm_gap_deg", "deg"), ("idd_a", "A"), ("offset_v", "V"),
+    ("r1_ohms", "ohm"), ("ugf_gap", "1"), ("trim_code", "1"), ("vin_rms_v_devices", "V"), ("before2", "V"),
+])
+def test_units_come_from_the_name(name, expected):
+    assert benches.unit(name) == expected
+
+
+@pytest.mark.parametrize("name", ["wobble", "idd_amps", "dc_gain_dbv", "ramp"])
+def test_a_figure_with_no_unit_is_refused(name):
+    with pytest.raises(benches.BenchError, match="has no unit"):
+        benches.unit(name)
+    with pytest.raises(benches.BenchError):
+        benches.figure_lines(f"idd_a = 1.2e-05\n{name} = 3\n")
+
+
+def test_figures_print_in_one_format():
+    log = "ugf_hz              =  3.543108e+06\npm_deg = 74.7605\nugf_gap = 3.89489E-05\nout_min_v = 0.1 at= 2e-06\n"
+    assert benches.figure_lines(log) == [
+        "ugf_hz               =  3.54311e+06 Hz",
+        "pm_deg               =  7.47605e+01 deg",
+        "ugf_gap              =  3.89489e-05 1",
+        "out_min_v            =  1.00000e-01 V",
+    ]
+
+
+# COMMAND LINE
+LOW, HIGH = benches.IBIAS_RANGE_A
+
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def refuse(deck, folder, timeout=120):
+        raise AssertionError("ngspice started on a refused run")
+    monkeypatch.setattr(spice, "run", refuse)
+
+
+def refused(capsys, tmp_path, *arguments):
+    status = benches.main([*arguments, "--folder", str(tmp_path)])
+    error = capsys.readouterr().err
+    assert status != 0
+    assert error.startswith("error: ") and error.count("\n") == 1
+    assert not list(tmp_path.iterdir())
+    return error
+
+
+def test_help_names_the_corners_and_the_bias_unit(capsys):
+    with pytest.raises(SystemExit) as done:
+        benches.main(["--help"])
+    assert done.value.code == 0
+    text = " ".join(capsys.readouterr().out.split())
+    for corner in spice.corners().values():
+        assert f"{corner.name} ({corner.process}, {corner.vdd:g} V" in text
+    assert "in A, from 7.5e-07 to 3e-06" in text and "(default: 1.5e-06)" in text
+
+
+@pytest.mark.parametrize("ibias", [LOW * (1 - 1e-3), HIGH * (1 + 1e-3), 1.5, 1e3, 0, -1, math.nan])
+def test_bias_outside_the_range_is_refused(capsys, tmp_path, no_ngspice, ibias):
+    error = refused(capsys, tmp_path, "supply", "--ibias", str(ibias))
+    assert "half to twice the nominal" in error
+
+
+@pytest.mark.parametrize("ibias", [LOW, LOW * (1 + 1e-3), HIGH * (1 - 1e-3), HIGH])
+def test_bias_at_the_ends_of_the_range_runs(capsys, tmp_path, ibias):
+    assert benches.main(["supply", "--ibias", repr(ibias), "--folder", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert re.fullmatch(r"idd_a +=  \d\.\d{5}e-0[56] A", lines[0])
+    assert re.fullmatch(r"trim_code +=  5\.00000e\+00 1", lines[1])
+
+
+def test_bad_corner_is_refused_before_anything_is_written(capsys, tmp_path, no_ngspice):
+    error = refused(capsys, tmp_path, "loop", "--corner", "tt")
+    assert "typical, slow, fast" in error
+    with pytest.raises(benches.BenchError):
+        benches.alone("loop", "tt", tmp_path / "alone")
+    assert not list(tmp_path.iterdir())
+
+
+def test_unset_pdk_root_is_refused(capsys, tmp_path, monkeypatch, no_ngspice):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert "PDK_ROOT is not set" in refused(capsys, tmp_path, "supply")
+    with pytest.raises(kit.KitError):
+        benches.alone("supply", "typical", tmp_path / "alone")
+    assert not list(tmp_path.iterdir())
+
+
+def test_runs_at_two_biases_keep_their_own_folders(capsys, tmp_path):
+    for ibias in (1.2e-6, 1.8e-6):
+        assert benches.main(["supply", "--corner", "fast", "--ibias", repr(ibias), "--folder", str(tmp_path)]) == 0
+    folders = sorted(path.name for path in tmp_path.iterdir())
+    assert folders == ["supply_fast_ibias_1.2e-06", "supply_fast_ibias_1.8e-06"]
+    for folder in folders:
+        assert f".param ibias={folder.rpartition('_')[2]}\n" in (tmp_path / folder / "deck.sp").read_text()
+    currents = [float(line.split()[2]) for line in capsys.readouterr().out.splitlines() if line.startswith("idd_a")]
+    assert currents[0] < currents[1]

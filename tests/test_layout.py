@@ -1,5 +1,4 @@
 import re
-import subprocess
 from collections import defaultdict
 
 import pytest
@@ -7,6 +6,7 @@ import pytest
 from lualoopcells.kit import find_kit
 from lualoopcells.primitives import current_mirror as mirror_module
 from lualoopcells.primitives import input_pair as pair_module
+from lualoopcells.couplings import build_and_extract, couplings
 from lualoopcells.primitives.magic import MagicScript
 from lualoopcells.sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 
@@ -102,25 +102,7 @@ def test_bounding_box_is_the_tap_frame(case):
 
 
 # EXTRACTED CELLS
-EXTRACT = """\
-crashbackups stop
-drc off
-gds read {gds}
-load {cell}
-flatten {cell}_flat
-load {cell}_flat
-select top cell
-extract do local
-ext2spice lvs
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract no resistance
-extract all
-ext2spice -o {cell}_flat.spice
-quit -noprompt
-"""
 DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8 (.*)$")
-COUPLING = re.compile(r"^C\S+ (\S+) (\S+) ([\d.e+-]+)f")
 SCHEMATIC_PARAMETERS = ("ad", "as", "pd", "ps")
 
 
@@ -150,27 +132,12 @@ def junctions(netlist):
     return {net: tuple(value) for net, value in totals.items()}
 
 
-def couplings(netlist):
-    return {frozenset(match.group(1, 2)): float(match.group(3)) * 1e-15
-            for match in map(COUPLING.match, netlist.splitlines()) if match}
-
-
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     """Schematic and extracted netlist of each project cell, built and extracted by Magic here."""
     kit = find_kit()
-    netlists = {}
-    for module, record in ((pair_module, INPUT_PAIR), (mirror_module, CURRENT_MIRROR)):
-        folder = tmp_path_factory.mktemp(module.CELL)
-        views = getattr(module, module.CELL)(record, folder)
-        script = folder / "extract.tcl"
-        script.write_text(EXTRACT.format(gds=views.gds.resolve(), cell=module.CELL))
-        done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],
-                              cwd=folder, capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-        output = folder / f"{module.CELL}_flat.spice"
-        assert done.returncode == 0 and output.is_file(), done.stdout[-2000:] + done.stderr[-2000:]
-        netlists[module.CELL] = (views.spice.read_text(), output.read_text())
-    return netlists
+    return {cell: build_and_extract(cell, tmp_path_factory.mktemp(cell), kit)
+            for cell in ("input_pair", "current_mirror")}
 
 
 @pytest.mark.parametrize("cell", ["input_pair", "current_mirror"])
@@ -195,7 +162,7 @@ def test_junction_parser_refuses_garbled_lines():
 
 
 def test_mirror_output_is_not_coupled_to_the_tail(extracted):
-    # with d7 on the track nearest the row, C(d5, d7) is 0.9 fF; d7 strips over the d5 track gave 11.1 fF
+    # with d7 on the track nearest the row, C(d5, d7) is under 1 fF; d7 strips over the d5 track gave 11.1 fF
     coupling = couplings(extracted["current_mirror"][1])
     assert frozenset(("d5", "d7")) in coupling
     assert coupling[frozenset(("d5", "d7"))] <= 2e-15

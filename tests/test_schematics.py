@@ -1,5 +1,4 @@
 import copy
-import json
 import re
 from pathlib import Path
 
@@ -7,11 +6,14 @@ import jinja2
 import pytest
 
 from lualoopcells import benches, spice
-from lualoopcells.cells import integrator, ota, reset_switch, trim_bank
-from lualoopcells.cells.schematic import TEMPLATES
+from lualoopcells.cells import integrator, ota
+from lualoopcells.kit import kit_root
+from lualoopcells.netlist import TEMPLATES
 from lualoopcells.primitives.finger_row import SD_LENGTH
 from lualoopcells.primitives.record import RecordError
-from lualoopcells.sizing import opamp, passives
+from lualoopcells.sizing import passives, trim_record
+from lualoopcells.sizing import reset_switch as reset_record
+from lualoopcells.sizing.opamp import record as opamp_record
 from lualoopcells.sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
 MOS = re.compile(r"^X\S+ (?:\S+ ){4}sky130_fd_pr__[np]fet_01v8 (.*)$", re.M)
@@ -25,7 +27,7 @@ def netlists():
 
 @pytest.fixture
 def record():
-    return copy.deepcopy(ota.load_record())
+    return copy.deepcopy(opamp_record.load_record())
 
 
 def elements(text):
@@ -56,7 +58,7 @@ def test_every_mos_carries_its_junctions(netlists, cell):
 def test_trim_switches_carry_their_junctions(netlists):
     # sum on the inner diffusion of two fingers, a tap diffusion at each end
     found = MOS.findall(netlists["trim_bank"])
-    assert len(found) == trim_bank.check(trim_bank.load_record())[1]
+    assert len(found) == trim_record.check(trim_record.load_record())[1]
     finger_w = TRIM_SWITCH["w"] / TRIM_SWITCH["fingers"]
     for parameters in found:
         values = {key: float(value) for key, value in (word.split("=") for word in parameters.split())}
@@ -68,7 +70,7 @@ def test_trim_switches_carry_their_junctions(netlists):
 
 # OTA RECORD
 def test_ota_devices_follow_the_record(record):
-    devices = {device.name: device for device in ota.devices(record)}
+    devices = {device.name: device for device in opamp_record.devices(record)}
     assert devices["M6"].w / devices["M4"].w == record["load"]["units"]["M6"] / record["load"]["units"]["M4"]
     assert (devices["M4"].drain, devices["M4"].gate) == ("first", "diode")
     assert all(device.source == device.body == "vdd" for device in devices.values())
@@ -91,16 +93,16 @@ def test_ota_netlist_carries_cc_and_rz(record):
 def test_bad_ota_record_is_refused(record, damage, message):
     damage(record)
     with pytest.raises(RecordError, match=message):
-        ota.check(record)
+        opamp_record.check(record)
 
 
 def test_garbled_ota_record_file_is_refused(tmp_path):
     path = tmp_path / "ota.json"
     path.write_text('{"note": "x", "load": ')
     with pytest.raises(RecordError, match="cannot read"):
-        ota.load_record(path)
+        opamp_record.load_record(path)
     with pytest.raises(RecordError, match="cannot read"):
-        ota.load_record(tmp_path / "missing.json")
+        opamp_record.load_record(tmp_path / "missing.json")
 
 
 def test_committed_rz_length_is_the_kits(record):
@@ -109,14 +111,14 @@ def test_committed_rz_length_is_the_kits(record):
 
 # RESET SWITCH AND INTEGRATOR
 def test_reset_switch_sizes():
-    device = reset_switch.device(RESET_SWITCH)
+    device = reset_record.device(RESET_SWITCH)
     assert (device.w, device.l, device.drain, device.source, device.gate) == (1.0, 0.5, "d", "s", "g")
 
 
 @pytest.mark.parametrize("field, value", [("l", 0.1), ("w", "wide"), ("fingers", 0)])
 def test_bad_reset_switch_record_is_refused(field, value):
     with pytest.raises(RecordError):
-        reset_switch.check(dict(RESET_SWITCH, **{field: value}))
+        reset_record.check(dict(RESET_SWITCH, **{field: value}))
 
 
 def test_integrator_follows_the_passives_table(netlists):
@@ -130,7 +132,7 @@ def test_integrator_follows_the_passives_table(netlists):
 
 
 def test_integrator_pins(netlists):
-    lines = [f"trim{tap}" for tap in range(trim_bank.check(trim_bank.load_record())[1])]
+    lines = [f"trim{tap}" for tap in range(trim_record.check(trim_record.load_record())[1])]
     pins = ["vin", "sum", "out", "vcm", "reset", "ibias", *lines, "vdd", "vss"]
     assert integrator.pins(lines) == pins
     assert f".subckt integrator {' '.join(pins)}\n" in netlists["integrator"]
@@ -140,12 +142,12 @@ def test_integrator_pins(netlists):
 def test_trim_string_taps_at_typical(tmp_path, netlists):
     # The last tap is closed, so the string carries one current and each tap node reads the
     # resistance from vin. Near 0 V the body's voltage terms move it by under 0.01%.
-    values = trim_bank.values()
+    values = trim_record.values()
     last = len(values["lines"]) - 1
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader([TEMPLATES, CASES]),
                                      undefined=jinja2.StrictUndefined)
     deck = environment.get_template("string.sp.j2").render(
-        header=spice.header(spice.corners()["typical"], opamp.kit_root()), bank=netlists["trim_bank"],
+        header=spice.header(spice.corners()["typical"], kit_root()), bank=netlists["trim_bank"],
         trim=dict(values, nominal=last))
     names = [f"tap{tap}_ohms" for tap in range(last + 1)]
     found = spice.figures(spice.run(deck, tmp_path), names + ["trim_code"])

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,6 +11,7 @@ from lualoopcells.primitives import current_mirror as mirror_module
 from lualoopcells.sizing.first_cells import CURRENT_MIRROR
 
 STUDY = Path(__file__).resolve().parents[1] / "doc" / "studies" / "pair_gm_bias.spice"
+REVIEW = Path(__file__).resolve().parents[1] / "doc" / "design_review.rst"
 UGF_MIN_HZ = 3.2e6            # unity_gain_frequency row
 OUTPUT_SWING_V = 0.45         # integrator output about vcm
 IBIAS_A = 1.5e-6
@@ -43,6 +45,50 @@ def test_study_sweeps_the_bias(study):
     assert [row["current"] for row in study] == pytest.approx([2.4e-6, 3.0e-6, 3.6e-6], rel=1e-3)
     # gm/Id near the plan's 18/V at 125 C, so the pair is in weak inversion
     assert all(17.0 < row["gm_over_id"] < 19.5 for row in study)
+
+
+def review_text():
+    return " ".join(REVIEW.read_text().split())
+
+
+def review_pair_table():
+    """Rows of the design review's pair study table, header first, as lists of cells."""
+    section = REVIEW.read_text().split("Pair gm against ibias", 1)[1].split("Review of the trim", 1)[0]
+    rows = []
+    for block in re.split(r"^\s*\* - ", section, flags=re.M)[1:]:
+        lines = block.splitlines()
+        rows.append([lines[0].strip()] + [line.strip()[2:] for line in lines[1:] if line.strip().startswith("- ")])
+    return rows
+
+
+def test_review_table_is_the_study(study):
+    header, *rows = review_pair_table()
+    assert header == ["ibias", "Pair current", "gm", "gm/Id", "VDS", "Projected UGF", "M7 sink"]
+    assert rows == [[f"{row['current'] / 2 * 1e6:.1f} uA", f"{row['current'] * 1e6:.1f} uA", f"{row['gm'] * 1e6:.1f} uS",
+                     f"{row['gm_over_id']:.1f} /V", f"{row['vds']:.3f} V", f"{row['ugf'] / 1e6:.2f} MHz",
+                     f"{row['sink'] * 1e6:.1f} uA"] for row in study]
+
+
+def test_review_describes_the_deck():
+    deck = STUDY.read_text()
+    vdd, vcm, vsg = map(float, re.search(r"^\.param vdd=(\S+) vcm=(\S+) vsg_mirror=(\S+)$", deck, re.M).groups())
+    width, length, fingers = re.search(r"^xm1 drain gate tail 0 sky130_fd_pr__nfet_01v8 w=(\S+) l=(\S+) nf=(\d+)$",
+                                       deck, re.M).groups()
+    ugf = float(re.search(r"^let ugf = (\S+) \* gm / gm\[1\]$", deck, re.M)[1])
+    sink = float(re.search(r"^let sink = (\S+) \* ", deck, re.M)[1])
+    text = review_text()
+    assert f"(nfet_01v8, W = {width} um, L = {length} um, four fingers)" in text and fingers == "4"
+    assert (f"The gate is at vcm = {vcm:g} V, the drain at {vdd - vsg:.2f} V (VDD = {vdd:g} V less the mirror's "
+            f"{vsg:g} V VSG)") in text
+    assert f"The UGF column is {ugf / 1e6:g} MHz scaled by gm, and the sink column is {sink * 1e6:g} uA scaled" in text
+
+
+def test_review_prose_is_the_study(study):
+    low, nominal, high = study
+    text = review_text()
+    assert (f"gm falls to {low['gm'] / nominal['gm']:.3f} of nominal at {low['current'] * 1e6:g} uA, so the UGF "
+            f"projects to {low['ugf'] / 1e6:.2f} MHz") in text
+    assert f"It falls only {round((1 - high['gm_over_id'] / low['gm_over_id']) * 100)}% over the range" in text
 
 
 def test_ugf_at_low_bias(tmp_path):
@@ -97,6 +143,11 @@ def test_full_scale_follows_dac_charge(loop, trim):
     spread = loop.with_gain(drifted(gain, interval_kelvin()), dac_follows=False)
     inputs = held_sine(amplitude(MAX_INPUT_DBFS), 2000, 0.37)
     assert np.abs(convert(spread, inputs, 61).states[:, :, 2]).max() <= FULL_SCALE / 2
+
+
+def test_review_quotes_the_calibrated_gain_at_the_low_end(loop, trim):
+    gain, _ = calibrated_gain(loop, trim, 0.66)
+    assert f"the chip at g = 0.66 runs at k_r = {gain:.3f}" in review_text()
 
 
 def test_untrimmed_loop_runs_away_with_the_dac_charge_fixed(loop):

@@ -7,11 +7,13 @@ import pytest
 
 from lualoopcells import benches, build, spice
 from lualoopcells.cells import trim_bank
+from lualoopcells.kit import kit_root
 from lualoopcells.primitives.cells import SharedSource
 from lualoopcells.primitives.finger_row import SD_LENGTH
 from lualoopcells.primitives.record import RecordError
-from lualoopcells.sizing import opamp, passives
+from lualoopcells.sizing import passives
 from lualoopcells.sizing import trim_bank as sizing
+from lualoopcells.sizing import trim_record
 from lualoopcells.sizing.switches import TRIM_SWITCH
 
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "integrator.toml"
@@ -21,13 +23,13 @@ THIRTEEN = {"step": 1.08, "taps": 13, "nominal": 6}
 
 @pytest.fixture(scope="module")
 def slow_bank(tmp_path_factory):
-    corner = spice.corners()[opamp.SLOW]
-    return sizing.look_up(corner, opamp.kit_root(), tmp_path_factory.mktemp("trim_bank"))
+    corner = spice.corners()[sizing.SLOW]
+    return sizing.look_up(corner, kit_root(), tmp_path_factory.mktemp("trim_bank"))
 
 
 # TRIM RECORD
 def test_committed_record_is_read():
-    step, taps, nominal = trim_bank.check(trim_bank.load_record())
+    step, taps, nominal = trim_record.check(trim_record.load_record())
     assert step > 1 and taps >= 2 and 0 <= nominal < taps
 
 
@@ -50,36 +52,37 @@ def test_bad_trim_record_is_refused(damage):
     record = dict(THIRTEEN)
     damage(record)
     with pytest.raises(RecordError, match="trim_bank"):
-        trim_bank.lengths(record)
+        trim_record.lengths(record)
 
 
 def test_garbled_or_missing_trim_record_is_refused(tmp_path):
     path = tmp_path / "trim.json"
     path.write_text('{"step": 1.07, "taps": ')
     with pytest.raises(RecordError, match="cannot read"):
-        trim_bank.load_record(path)
+        trim_record.load_record(path)
     with pytest.raises(RecordError, match="cannot read"):
-        trim_bank.load_record(tmp_path / "missing.json")
+        trim_record.load_record(tmp_path / "missing.json")
     with pytest.raises(RecordError, match="table"):
-        trim_bank.check([1.07, 12, 4])
+        trim_record.check([1.07, 12, 4])
 
 
-def test_build_stops_on_a_bad_trim_record(tmp_path, monkeypatch, capsys):
-    stale = tmp_path / "spice" / "trim_bank.spice"
-    stale.parent.mkdir()
-    stale.write_text("stale")
-    monkeypatch.setattr(trim_bank, "load_record", lambda: dict(THIRTEEN, nominal=13))
+def test_build_stops_on_a_bad_trim_record_and_touches_nothing(tmp_path, monkeypatch, capsys):
+    old = tmp_path / "spice" / "trim_bank.spice"
+    old.parent.mkdir()
+    old.write_text("last good view")
+    monkeypatch.setattr(trim_record, "load_record", lambda: dict(THIRTEEN, nominal=13))
     assert build.main([str(tmp_path), "--cell", "ota"]) == 1
     assert "trim_bank: nominal" in capsys.readouterr().err
-    assert not stale.exists()
+    assert [path.name for path in tmp_path.rglob("*") if path.is_file()] == ["trim_bank.spice"]
+    assert old.read_text() == "last good view"
 
 
 # STRING
 @pytest.mark.parametrize("record", [None, THIRTEEN])
 def test_every_tap_meets_its_target_by_the_kit_expression(record):
-    record = record or trim_bank.load_record()
-    step, taps, nominal = trim_bank.check(record)
-    ohms = trim_bank.tap_resistances(trim_bank.lengths(record))
+    record = record or trim_record.load_record()
+    step, taps, nominal = trim_record.check(record)
+    ohms = trim_record.tap_resistances(trim_record.lengths(record))
     # half a grid step of body, since each segment makes up the rounding of the ones before
     grid_error = passives.body_ohms_per_um() * passives.GRID / 2
     assert len(ohms) == taps
@@ -93,7 +96,7 @@ def test_string_runs_from_vin_to_the_last_tap():
     segments = re.findall(r"^XR(\d+) (\S+) (\S+) vss sky130_fd_pr__res_xhigh_po_0p69 L=(\S+) m=1$", text, re.M)
     assert [(plus, minus) for _, plus, minus, _ in segments] == \
         [("vin", "tap0")] + [(f"tap{tap}", f"tap{tap + 1}") for tap in range(12)]
-    assert [float(length) for *_, length in segments] == trim_bank.lengths(THIRTEEN)
+    assert [float(length) for *_, length in segments] == trim_record.lengths(THIRTEEN)
     assert f".subckt trim_bank vin sum {' '.join(f'trim{tap}' for tap in range(13))} vss" in text
 
 
@@ -119,7 +122,7 @@ def test_sum_takes_the_inner_diffusion():
                                           ("l", "short")])
 def test_bad_switch_record_is_refused(field, value):
     with pytest.raises(RecordError, match="trim_bank switch"):
-        trim_bank.check_switch(dict(TRIM_SWITCH, **{field: value}))
+        trim_record.check_switch(dict(TRIM_SWITCH, **{field: value}))
 
 
 # BENCH DECKS
@@ -245,7 +248,7 @@ def test_recorded_switch_meets_every_check(slow_bank):
 # LOOK-UP WITH SS DEVICES COLD
 @pytest.fixture(scope="module")
 def cold_bank(tmp_path_factory):
-    return sizing.look_up(sizing.cold(spice.corners()), opamp.kit_root(), tmp_path_factory.mktemp("trim_bank_cold"))
+    return sizing.look_up(sizing.cold(spice.corners()), kit_root(), tmp_path_factory.mktemp("trim_bank_cold"))
 
 
 def test_switch_drift_holds_with_ss_devices_cold(cold_bank):

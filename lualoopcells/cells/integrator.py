@@ -1,6 +1,6 @@
 from ..model.design import design
-from ..sizing import passives
-from . import schematic, trim_bank
+from ..netlist import render
+from ..sizing import passives, trim_record
 
 CELL = "integrator"
 
@@ -14,7 +14,7 @@ def values():
     table = passives.integrator_values(design())
     return {
         "r1_ohms": table.r[0],
-        "trim": trim_bank.values(r1=table.r[0]),
+        "trim": trim_record.values(r1=table.r[0]),
         "c1_farads": table.c[0],
         "c1": {"unit_w": passives.UNIT_W, "unit_l": passives.UNIT_L, "units": passives.units_for(table.c[0])},
         "c1_drawn": passives.units_for(table.c[0]) * passives.mim_capacitance(passives.UNIT_W, passives.UNIT_L),
@@ -28,6 +28,6 @@ def values():
 
 
 def netlist(table=None):
-    table = table or values()
-    return schematic.render("integrator.spice.j2", pins=pins(table["trim"]["lines"]), trim_lines=table["trim"]["lines"],
-                            c1=table["c1"])
+    table = values() if table is None else table
+    return render("integrator.spice.j2", pins=pins(table["trim"]["lines"]), trim_lines=table["trim"]["lines"],
+                  c1=table["c1"])

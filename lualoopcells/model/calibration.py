@@ -47,7 +47,7 @@ WIDE_BAND_TOP = 1.05            # the plan's first estimate of the band, for its
 
 RECORD = Path(__file__).resolve().parents[1] / "sizing" / "trim.json"
 TRIM_FIELDS = ("step", "taps", "nominal")
-NOTE = "written by python -m lualoopcells.model.calibration --write from the model's trim choice"
+NOTE = "written by .venv/bin/python -m lualoopcells.model.calibration --write from the model's trim choice"
 
 
 class CalibrationError(ModelError):
@@ -384,7 +384,7 @@ def write_record(trim, path=RECORD):
 
 # REPORT
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lualoopcells.model.calibration",
+    parser = argparse.ArgumentParser(prog=".venv/bin/python -m lualoopcells.model.calibration",
                                      description="Choose the R1 trim from the model and run its calibration over the span.")
     parser.add_argument("--write", action="store_true", help=f"write the chosen trim to {RECORD.name}")
     options = parser.parse_args(argv)

@@ -1,4 +1,4 @@
-"""Makes the model study's plots, doc/figures/*.png, with `python -m lualoopcells.model.figures`."""
+"""Makes the model study's plots, doc/figures/*.png, with `.venv/bin/python -m lualoopcells.model.figures`."""
 import sys
 from pathlib import Path
 
@@ -15,7 +15,7 @@ from .design import CEILING  # noqa: E402
 from .study import BITS, CYCLES, CONVERSIONS, PHASES, STUDY_DBFS, predicted_sqnr, sqnr_grid, worst_x3  # noqa: E402
 
 OUT = Path(__file__).resolve().parents[2] / "doc" / "figures"
-COMMAND = "python -m lualoopcells.model.figures"
+COMMAND = ".venv/bin/python -m lualoopcells.model.figures"     # as run from the checkout after make
 SPAN_FINE_STEP = 0.005
 SPAN_TRIM_POINTS = 105
 SPAN_CONVERSIONS = 2000
@@ -32,7 +32,8 @@ def label(axes, xlabel, ylabel, title, grid="major"):
 def finish(figure, axes, path, xlabel, ylabel, title, grid="major"):
     label(axes, xlabel, ylabel, title, grid)
     figure.text(0.99, 0.01, f"made by {COMMAND}", ha="right", va="bottom", fontsize=7, color="gray")
-    figure.tight_layout()
+    # the label's strip at the bottom is kept clear of the axis titles
+    figure.tight_layout(rect=(0, 0.025, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
 

@@ -233,7 +233,7 @@ def main():
 
         bounded = bounded_edges(lambda g: x3_peak_at(loop, g))
         print(f"\nIn steps of 0.01, x3 stays within UFS/2 for g from {bounded[0]:.2f} to {bounded[1]:.2f}. The R1 trim "
-              f"and its calibration are in python -m lualoopcells.model.calibration.")
+              f"and its calibration are in .venv/bin/python -m lualoopcells.model.calibration.")
     return 0
 
 

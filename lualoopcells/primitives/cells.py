@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cells import schematic
 from ..kit import find_kit
+from ..netlist import render
 from . import magic
 from .finger_row import SD_LENGTH
 
@@ -67,7 +67,7 @@ class Views:
 
 
 def render_schematic(cell, pins, devices):
-    return schematic.render("primitive.spice.j2", cell=cell, pins=pins, devices=devices, model=MODEL)
+    return render("primitive.spice.j2", cell=cell, pins=pins, devices=devices, model=MODEL)
 
 
 def view_paths(out_dir, cell):

@@ -12,7 +12,7 @@ RESET_SWITCH = {
 # One nfet_01v8 from each tap of R1's string to sum, in two fingers with sum on the inner
 # diffusion. The size is the smallest whose on-resistance drifts by 1% of a trim step or less over
 # the signal swing at the slow corner, while its leakage into sum stays below 10 pA
-# (python -m lualoopcells.sizing.trim_bank).
+# (.venv/bin/python -m lualoopcells.sizing.trim_bank).
 TRIM_SWITCH = {
     "w": 2.1,
     "l": 0.15,

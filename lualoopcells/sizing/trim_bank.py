@@ -7,11 +7,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import spice
-from ..cells import reset_switch, schematic, trim_bank
+from ..kit import KitError, kit_root
+from ..netlist import render
 from ..primitives.cells import SharedSource
 from ..primitives.record import RecordError
-from . import passives
-from .opamp import BUILD, SLOW, Check, Exact, failure, kit_root
+from . import passives, reset_switch, trim_record
+from .opamp.checks import Check, Exact, failure
+from .opamp.rules import BUILD, SLOW
 from .switches import RESET_SWITCH, TRIM_SWITCH
 
 # REVIEW RULES
@@ -33,7 +35,7 @@ LENGTHS = (0.15, 0.18, 0.25)
 FINGERS = 2
 
 # The code that closes the most capacitance onto sum at the slow corner, found by
-# python -m lualoopcells.sizing.trim_bank. The loop rows *_worst_code run at it.
+# .venv/bin/python -m lualoopcells.sizing.trim_bank. The loop rows *_worst_code run at it.
 WORST_CODE = 6
 
 
@@ -59,7 +61,7 @@ class Candidate:
 
 def candidates(switch=TRIM_SWITCH):
     """Every candidate in order of size, the record's own switch among them."""
-    trim_bank.check_switch(switch)
+    trim_record.check_switch(switch)
     found = {Candidate(round(FINGERS * width, 3), length) for width in FINGER_WIDTHS for length in LENGTHS}
     found.add(Candidate(float(switch["w"]), float(switch["l"]), switch["fingers"]))
     return sorted(found, key=lambda candidate: (candidate.area, candidate.w))
@@ -102,12 +104,14 @@ def sweep(corner, vref=passives.VREF):
 
 
 def deck(corner, header, record, found, switch=TRIM_SWITCH):
-    _, taps, nominal = trim_bank.check(record)
-    cells = trim_bank.netlist(record, switch) + reset_switch.netlist(RESET_SWITCH)
-    return schematic.render("lookup/trim_bank.sp.j2", corner=corner.name, header=header, cells=cells, gmin=GMIN,
-                            vref=passives.VREF, candidates=[candidate.device for candidate in found], sides=SIDES,
-                            shortest=trim_bank.lengths(record)[0], codes=list(range(taps)), nominal=nominal,
-                            frequency=FREQUENCY, sweep=sweep(corner), middle=SWEEP_POINTS // 2, model=trim_bank.MODEL)
+    _, taps, nominal = trim_record.check(record)
+    # the same cell netlists the build writes
+    cells = (render("trim_bank.spice.j2", **trim_record.parts(record, switch))
+             + render("reset_switch.spice.j2", device=reset_switch.device(RESET_SWITCH)))
+    return render("lookup/trim_bank.sp.j2", corner=corner.name, header=header, cells=cells, gmin=GMIN,
+                  vref=passives.VREF, candidates=[candidate.device for candidate in found], sides=SIDES,
+                  shortest=trim_record.lengths(record)[0], codes=list(range(taps)), nominal=nominal,
+                  frequency=FREQUENCY, sweep=sweep(corner), middle=SWEEP_POINTS // 2, model=trim_record.MODEL)
 
 
 def names(found, taps):
@@ -130,7 +134,7 @@ def positive(values, name, zero=False):
 def read(log, corner, record, found):
     """The bank's figures from the look-up's log; a figure missing or garbled raises, and so does a
     leakage below 0 or any other figure not above 0. Cold junctions leak nothing that ngspice resolves."""
-    step, taps, _ = trim_bank.check(record)
+    step, taps, _ = trim_record.check(record)
     values = spice.figures(log, names(found, taps))
     if values["sweep_points"] != SWEEP_POINTS:
         raise spice.SpiceError(f"the sweep of vin has {values['sweep_points']:g} points, not {SWEEP_POINTS}")
@@ -149,13 +153,13 @@ def read(log, corner, record, found):
         switches.append(Switch(*resistance(f"c{index}"), candidate, leakage))
     ron = {code: Closed(*resistance(f"code{code}")) for code in range(taps)}
     capacitance = {code: positive(values, f"code{code}_capacitance") for code in range(taps)}
-    shortest = trim_bank.tap_resistances(trim_bank.lengths(record))[0]
+    shortest = trim_record.tap_resistances(trim_record.lengths(record))[0]
     total = positive(values, "total_leakage", zero=True)
     return Bank(corner, tuple(switches), capacitance, ron, total, shortest * (step - 1))
 
 
 def look_up(corner, kit, folder, record=None, switch=TRIM_SWITCH):
-    record = trim_bank.load_record() if record is None else record
+    record = trim_record.load_record() if record is None else record
     found = candidates(switch)
     log = spice.run(deck(corner, spice.header(corner, kit), record, found, switch), folder)
     return read(log, corner, record, found)
@@ -231,7 +235,7 @@ def candidate_table(bank, switch=TRIM_SWITCH):
 
 
 def code_table(bank, record, r1=passives.R1):
-    ohms = trim_bank.tap_resistances(trim_bank.lengths(record, r1))
+    ohms = trim_record.tap_resistances(trim_record.lengths(record, r1))
     rows = [f"  {'code':<6}{'tap kohm':>10}{'Ron kohm':>10}{'drift ohm':>11}{'C on sum fF':>13}"]
     for code, capacitance in bank.capacitance.items():
         closed = bank.ron[code]
@@ -248,7 +252,7 @@ def worst_text(bank):
 
 # COMMAND
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m lualoopcells.sizing.trim_bank",
+    parser = argparse.ArgumentParser(prog=".venv/bin/python -m lualoopcells.sizing.trim_bank",
                                      description="Look-ups of the R1 trim bank's switch at the slow corner and cold.")
     parser.add_argument("--out", default=str(BUILD / "trim_bank"), help="folder of the look-up runs")
     arguments = parser.parse_args(argv)
@@ -256,7 +260,7 @@ def main(argv=None):
 
     found = []
     try:
-        record = trim_bank.load_record()
+        record = trim_record.load_record()
         corners = spice.corners()
         runs = {SLOW: corners[SLOW], COLD: cold(corners)}
         kit = kit_root()
@@ -280,7 +284,7 @@ def main(argv=None):
         print(worst_text(cold_bank))
         print()
         found += checks(slow)
-    except (spice.SpiceError, RecordError, passives.SizingError, OSError, ValueError) as error:
+    except (spice.SpiceError, RecordError, passives.SizingError, KitError, OSError, ValueError) as error:
         found.append(failure("look-up", f"{type(error).__name__}: {error}"))
 
     print("CHECKS")

@@ -13,12 +13,13 @@ echo "{{ prefix }}pm_deg = $&{{ name }}_margin"
 {%- endmacro %}
 {% macro last_crossing(name, prefix) -%}
 * Second measure of the crossing: the last one through unit magnitude, with the phase wrapped, so
-* that it shares no step with the falling-crossing measure.
+* that it shares no step with the falling-crossing measure. A wrapped phase above zero lies past
+* -180 deg, so 360 deg comes off and the margin reads negative.
 let {{ name }}_magnitude = mag({{ name }})
 let {{ name }}_wrapped = 180/pi*ph({{ name }})
 meas ac {{ prefix }}ugf_hz when {{ name }}_magnitude=1 cross=last
 meas ac {{ name }}_wrapped_deg find {{ name }}_wrapped at={{ prefix }}ugf_hz
-let {{ prefix }}pm_deg = 180-abs({{ name }}_wrapped_deg)
+let {{ prefix }}pm_deg = 180+{{ name }}_wrapped_deg-360*({{ name }}_wrapped_deg gt 0)
 echo "{{ prefix }}pm_deg = $&{{ prefix }}pm_deg"
 {%- endmacro %}
 {% macro resistor_value(name, source, node, step=0.01) -%}

@@ -1,0 +1,9 @@
+[[spec]]
+name = "dc_gain_methods"
+figure = "loop.dc_gain_gap_db"
+max = 0.5
+
+[[spec]]
+name = "phase_margin_methods"
+figure = "loop.pm_gap_deg"
+max = 1

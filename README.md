@@ -21,9 +21,17 @@ Each row of fingers has its S/D nets on metal2 tracks below it, its gates on met
 it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. A diode's gate is
 joined to its drain strip above the diffusion, so no metal1 lies over a channel. In the mirror,
 d7 (the op-amp's output) takes the track nearest the row, then s, then d5, so the output's strips
-cross no other track. The coupling C(d5, d7) fell from 11.1 fF to 0.90 fF with this order, as
-extracted by `signoff run signoff/integrator.toml --only pex`. C(d7, g) rose from 1.5 fF to
-5.7 fF in the same run, because the nearest track passes the gates' end caps.
+cross no other track. The nearest track passes the gates' end caps instead, so d7 couples more to
+g than to d5. `.venv/bin/python -m lualoopcells.couplings current_mirror` builds the
+cell from its record, extracts it with Magic and prints the coupling between each pair of nets:
+
+| Nets | Coupling (fF) |
+|---|---|
+| d5, d7 | 0.747 |
+| d7, g | 4.42 |
+
+The extracted netlist of `signoff run signoff/integrator.toml --only pex` holds the same values to
+the digits that Magic writes.
 
 Each schematic device carries the junction areas and perimeters that the layout draws: every
 finger has its own drain and source, 0.29 um long, and the perimeter counts the gate edge as the
@@ -41,7 +49,7 @@ generators is refused in the same way. The kit is $PDK where it is set, else sky
 
 The op-amp (`ota`), the reset switch, the R1 trim bank and the integrator have schematics and no
 layout yet. The build renders them from their sizing records into build/spice, with the loop,
-supply, noise, step and mismatch benches in build/benches. doc/opamp.md gives the op-amp's
+supply, noise, step and mismatch benches in build/benches. The note "Op-amp" gives the op-amp's
 design, its hand sizing and the bench figures.
 
 | Cell | Pins | Content |
@@ -71,10 +79,11 @@ runs the switch's look-ups at the slow corner and, for information, with ss devi
 the leakage on sum with the reset switch, and each check with its margin.
 
 `make sizing` runs the op-amp's hand sizing at every corner and prints each review check with
-its margin. `python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a bench on the
-schematics outside sign-off, with the same models and corners, and prints its figures. Run alone,
-the step bench also prints M6's least current. `make mismatch-500` runs the mismatch bench over
-500 fixed-seed samples at the slow corner with `signoff sim` and rewrites doc/mismatch_500.md.
+its margin. `.venv/bin/python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a
+bench on the schematics outside sign-off, with the same models and corners, and prints its
+figures. Run alone, the step bench also prints M6's least current. `make mismatch-500` runs the
+mismatch bench over 500 fixed-seed samples at the slow corner with `signoff sim` and rewrites
+doc/mismatch_500.md.
 
 ## Modulator model
 
@@ -84,7 +93,7 @@ every conversion from reset, the noise-cancellation filter and the extended-rang
 also holds the R1 trim and its calibration: 14 taps in steps of 1.0717, chosen by the model, the
 power-on calibration from the longest tap, and the recalibration slots that follow the
 resistor's drift. The coefficients, the first integrator's gain, the trim and the model's checks
-are in doc/model.md. `make check-model` runs those checks in a few seconds, and
+are in the note "Modulator model". `make check-model` runs those checks in a few seconds, and
 `make model-study` prints the study's tables (SQNR against N and B_ER, the R*C span, the trim
 and calibration), redraws doc/figures and times the model.
 `.venv/bin/python -m lualoopcells.model.calibration --write` writes the trim that the model
@@ -101,6 +110,15 @@ On a fresh machine with the tools below, two commands are needed:
 runs the test suite. Both create a virtual environment in .venv and install the project into it
 in editable mode, because the package reads its Jinja2 templates from templates/ in this
 repository.
+
+The commands in this file and in the notes under doc/ are meant to run as written after these
+two. Python commands start with .venv/bin/python, because the packages are installed in .venv
+only. A test reads every quoted command and checks its make target, module or sign-off command
+without running it. `make help` lists every target.
+
+The test suite has been run with Python 3.11, which is python3 on the build machine. Another
+interpreter can be chosen with `make test PYTHON=python3.13`, which builds .venv with it when .venv
+does not exist yet.
 
 ## Tools
 
@@ -125,12 +143,22 @@ The specification, with its corners and every row, is locked and copied into sig
 configuration signoff/integrator.toml includes it and adds the cells, benches, faults and views.
 signoff/pending lists every open item, one row each.
 
+The specification's corners are below, as `.venv/bin/python -m lualoopcells.corner_table` prints
+them from signoff/integrator.limits.toml. Res and cap name the kit's corner of the resistors and
+MiM capacitors, which move together on this kit.
+
+| Corner | Process | Supply (V) | Temperature (C) | Res and cap |
+|---|---|---|---|---|
+| typical | tt | 1.8 | 27 | typical |
+| slow | ss | 1.62 | 125 | high |
+| fast | ff | 1.98 | -40 | low |
+
 Every row is judged on the schematics at every corner that it names until the layout exists. The
 project adds its own rows for the bias tolerance of 1.5 uA +/-20%: gain, UGF and phase margin
 with ibias at 1.2 uA, phase margin and supply current at 1.8 uA, and the mismatch yield at both,
-against the same limits. It also
-holds the step bench's settling error with ibias at 1.2 uA, and the gap between the loop bench's
-two methods for the dc gain, the UGF and the phase margin (doc/opamp.md, Second methods).
+against the same limits. It also holds the step bench's settling error with ibias at 1.2 uA, and
+the gap between the loop bench's two methods for the dc gain, the UGF and the phase margin
+("Op-amp", Second methods).
 
 A test case that fails stays in the suite, and its miss is a `miss:` row in signoff/pending that
 names the case as `miss:FILE::TEST`, for example

@@ -38,7 +38,7 @@ at k_r = 1 and at the top of the band. At the top every state peaks at 0.9000 to
 and at k_r = 1 x3 peaks at 0.8985. The earlier scaling at k_r = 1 alone missed a narrow x1 peak
 1.75% below the largest input, which the band's search now finds.
 
-`python -m lualoopcells.model.report` prints the poles, 0.6610, 0.7693-0.2838j, 0.7693+0.2838j,
+`.venv/bin/python -m lualoopcells.model.report` prints the poles, 0.6610, 0.7693-0.2838j, 0.7693+0.2838j,
 and the table below.
 
 | Coefficient | Value |
@@ -71,8 +71,8 @@ sine at evenly spread phases.
 
 ## Study
 
-`python -m lualoopcells.model.study` prints the tables and numbers of this section, and
-`python -m lualoopcells.model.figures` draws the plots in doc/figures. `make model-study` runs
+`.venv/bin/python -m lualoopcells.model.study` prints the tables and numbers of this section, and
+`.venv/bin/python -m lualoopcells.model.figures` draws the plots in doc/figures. `make model-study` runs
 both. They use a held sine at -6 dBFS over 16,000 evenly spread phases. In the study, a second
 run at another phase (0.6 of a step against 0.25) moved no SQNR by more than 0.120 dB. The phases
 are fixed, so nothing here is random.
@@ -196,7 +196,7 @@ c2 and c3 follow R, and the DAC path's gain a1 c1 = Cd / C1 stays, so the chip's
 fixed-DAC loop at k_r. Its own cancellation filter is the nominal one with gain k_r and the residue
 weighted by k_r squared, and `estimate` takes both.
 
-`python -m lualoopcells.model.calibration` prints every figure of this section in about 20 s, and
+`.venv/bin/python -m lualoopcells.model.calibration` prints every figure of this section in about 20 s, and
 `--write` writes the trim that it chooses to lualoopcells/sizing/trim.json, from which the
 integrator's schematic is drawn. `test_record_is_the_model_choice` holds the record to the choice.
 
@@ -271,7 +271,7 @@ k_r = 1.018 (steps of 0.001), so a die that warms by 7 K between two slots overl
 
 From the power-on calibration at each g, the command runs 4,000 conversions of a -6 dBFS sine at
 N = 25 with the filter that the calibration left, at the calibration's temperature and after a
-drift of 0.40 K either way. It runs 69 values of g: 41 evenly spread, and each g just below and
+drift of 0.40 K either way. It runs 67 values of g: 41 evenly spread, and each g just below and
 just above every change of code. A few rows:
 
 | g | k_r at power-on | code | k_r | gain error | fitted B=0 | fitted B=10 | fitted B=0, drift | fitted B=10, drift | raw B=0 | raw B=10 | x3 peak, drift up |
@@ -313,7 +313,7 @@ conversions, beside the untrimmed x3 in steps of 0.005.
 
 ### Component values
 
-`python -m lualoopcells.sizing.passives` prints the table below from the coefficients, with
+`.venv/bin/python -m lualoopcells.sizing.passives` prints the table below from the coefficients, with
 Vref = 0.4 V around vcm (UFS = 0.8 V peak to peak). Each integrator's R C is Ts over its |b c| or
 |c|. All three integrator resistors are 2 Mohm. The loop shapes the noise of R2 and R3, so the
 larger value costs little there and halves their capacitors. Resistor lengths come from the kit's
@@ -369,7 +369,7 @@ A test holds the kit expressions against ngspice: a lone resistor of 317 um read
 
 ### Speed
 
-`python -m lualoopcells.model.benchmark` times the model. On the machine that made this note it
+`.venv/bin/python -m lualoopcells.model.benchmark` times the model. On the machine that made this note it
 printed: 474077 conversions per second at N = 25 (20000 conversions, best of 5). It is a figure
 to track, and no test depends on it.
 
@@ -396,7 +396,7 @@ grid over +/-0.708 (both ends included), 20,000 inputs at a time. We measured ho
 its worst input first. Between two changes of the bitstream x3 moves with the held input at
 |b1 c1 c2 c3| N^3 / 6, 1635 per unit at N = 61, and the worst input sits just below such a
 change. A grid with step h therefore finds the peak to within 1635 h. The grid table of
-`python -m lualoopcells.model.study` shifts grids of each size across one step and agrees with
+`.venv/bin/python -m lualoopcells.model.study` shifts grids of each size across one step and agrees with
 that bound:
 
 | grid points | step (of the largest input) | slope times step | worst shortfall |
