@@ -356,7 +356,7 @@ calibration) and in the integrator's schematic. Finding 15 is the bias tolerance
      - The op-amp is sized at 1.2 uA for gain, UGF, phase margin, Rz and the sink, and at
        1.8 uA for the supply current. Project rows at 1.2 uA and 1.8 uA hold the loop and
        supply figures against the same limits.
-     - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz by hand at the slow corner) and the
+     - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz in the hand model at the slow corner) and the
        supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.54 MHz,
        67.0 dB and 64.2 deg at worst with ibias 1.2 uA, and 63.7 deg at 1.8 uA ("Op-amp
        figures", Loop). Sign-off also runs the mismatch bench on 40 samples at the slow corner

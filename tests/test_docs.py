@@ -863,7 +863,7 @@ def test_opamp_note_step():
     settling = spec_row("step_settling_low_bias", CONFIG)
     assert settling["max"] == 1e-3
     says(OPAMP_NOTE,
-         f"with {least['M6 least (uA)']} uA left at the {least['Corner']} corner against {at_rest} uA at rest by hand",
+         f"with {least['M6 least (uA)']} uA left at the {least['Corner']} corner against {at_rest} uA at rest in the hand sizing",
          "holds the settling error at 1e-3 or less")
 
 
@@ -1012,7 +1012,7 @@ def test_review_sizing_figures():
          f"abs(systematic) + 2.3 sigma is {offset['Worst figure']} at the slow corner",
          f"check 4: {margin['Worst figure']} at the slow corner and ibias {LOW} uA with Rz at 0.88",
          f"Rz is {slow['Rz gm6']}/gm6 there",
-         f"checks the UGF at {LOW} uA ({ugf['Worst figure']} by hand at the slow corner) and the supply current at "
+         f"checks the UGF at {LOW} uA ({ugf['Worst figure']} in the hand model at the slow corner) and the supply current at "
          f"{HIGH} uA ({supply['Worst figure']})")
 
 

@@ -70,7 +70,8 @@ and are not kept.
 ## Hand figures against the benches
 
 `make sizing` (`.venv/bin/python -m lualoopcells.sizing.opamp`) reads the kit with one-device
-look-ups in ngspice through the combined library, one deck a corner, and sizes the op-amp by hand.
+look-ups in ngspice through the combined library, one deck a corner, and sizes the op-amp with
+its hand model.
 `.venv/bin/python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs one bench alone
 and prints its figures. "Op-amp figures" (Loop, Supply current, Reset mode and Worst trim code)
 sets the hand figures beside the bench figures.
@@ -140,9 +141,9 @@ Run alone, the bench also prints M6's least current.
 
 "Op-amp figures" (Step) gives these figures with ibias 1.2 uA at every corner. M6 stays on through
 the pulse at every corner (finding 8), with 2.09 uA left at the fast corner against 6.071 uA at
-rest by hand. The slope error at the slow and fast corners is the R*C spread of the kit's res and
-cap corners, which the R1 trim removes. The project row `step_settling_low_bias` holds the
-settling error at 1e-3 or less at every corner.
+rest in the hand sizing. The slope error at the slow and fast corners is the R*C spread of the
+kit's res and cap corners, which the R1 trim removes. The project row `step_settling_low_bias`
+holds the settling error at 1e-3 or less at every corner.
 
 ## Mismatch
 
@@ -159,7 +160,7 @@ to pass. `make mismatch-500` runs 500 samples at the slow corner with ibias 1.5 
 report "Mismatch yield at the slow corner, 500 samples". There 498 of 500 samples pass, with an
 offset sigma of 1.782 mV, against 1.78 mV from the hand sizing. The two samples that fail miss on
 the offset only, at 2.9 and 3.2 sigma from the mean. The least gain and UGF of the 500 are
-67.43 dB and 4.393 MHz, so the offset alone sets the yield.
+67.44 dB and 4.322 MHz, so the offset alone sets the yield.
 
 ## Second methods
 
