@@ -116,9 +116,10 @@ two. Python commands start with .venv/bin/python, because the packages are insta
 only. A test reads every quoted command and checks its make target, module or sign-off command
 without running it. `make help` lists every target.
 
-The test suite has been run with Python 3.11, which is python3 on the build machine. Another
-interpreter can be chosen with `make test PYTHON=python3.13`, which builds .venv with it when .venv
-does not exist yet.
+The whole test suite passes with Python 3.11.7 (numpy 2.4.6, scipy 1.17.1), which is python3 on
+the build machine, and with Python 3.13.5 (numpy 2.5.5, scipy 1.18.1), run in a fresh clone with
+`make test PYTHON=python3.13` at commit 9e1ad23. PYTHON chooses the interpreter that builds .venv
+when .venv does not exist yet.
 
 ## Tools
 
