@@ -104,27 +104,38 @@ def render(name, header="", table=None, **overrides):
     return netlist.render(f"benches/{name}.sp.j2", header=header, **dict(values(table), **overrides))
 
 
+# cell: its schematic, from the integrator's table
+SCHEMATICS = {
+    "input_pair": lambda table: render_schematic(input_pair.CELL, input_pair.PINS, input_pair.devices(INPUT_PAIR)),
+    "current_mirror": lambda table: render_schematic(current_mirror.CELL, current_mirror.PINS,
+                                                     current_mirror.devices(CURRENT_MIRROR)),
+    "ota": lambda table: ota.netlist(opamp_record.load_record()),
+    "reset_switch": lambda table: reset_switch.netlist(RESET_SWITCH),
+    "trim_bank": lambda table: trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
+    "integrator": integrator.netlist,
+}
+
+
 def schematics(table=None):
     """Every cell's schematic, without drawing a layout."""
     table = integrator_table(table)
-    return {
-        "input_pair": render_schematic(input_pair.CELL, input_pair.PINS, input_pair.devices(INPUT_PAIR)),
-        "current_mirror": render_schematic(current_mirror.CELL, current_mirror.PINS, current_mirror.devices(CURRENT_MIRROR)),
-        "ota": ota.netlist(opamp_record.load_record()),
-        "reset_switch": reset_switch.netlist(RESET_SWITCH),
-        "trim_bank": trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
-        "integrator": integrator.netlist(table),
-    }
+    return {name: make(table) for name, make in SCHEMATICS.items()}
 
 
-def write(out_dir, table=None):
+def decks(table=None):
+    """Every bench deck as sign-off runs it, by bench."""
     table = integrator_table(table)
+    return {name: render(name, table=table) for name in BENCHES}
+
+
+def write(out_dir, texts):
+    """Write rendered bench decks, by bench, into out_dir/benches."""
     folder = Path(out_dir) / "benches"
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for name in BENCHES:
+    for name, text in texts.items():
         path = folder / f"{name}.sp"
-        path.write_text(render(name, table=table))
+        path.write_text(text)
         paths.append(path)
     return paths
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import benches
-from .cells import integrator, ota, reset_switch, trim_bank
+from .cells import integrator
 from .kit import KitError, find_kit
 from .netlist import write as write_schematic
 from .primitives import current_mirror, input_pair
@@ -18,7 +18,7 @@ from .sizing import reset_switch as reset_record, trim_record
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.opamp import record as opamp_record
 from .sizing.passives import SizingError
-from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
+from .sizing.switches import RESET_SWITCH
 
 # name: (primitive module, record), drawn by the module's function of the same name
 CELLS = {
@@ -26,13 +26,8 @@ CELLS = {
     "current_mirror": (current_mirror, CURRENT_MIRROR),
 }
 
-# name: schematic writer from the passives table, for cells with no layout yet
-SCHEMATICS = {
-    "ota": lambda table: ota.netlist(opamp_record.load_record()),
-    "reset_switch": lambda table: reset_switch.netlist(RESET_SWITCH),
-    "trim_bank": lambda table: trim_bank.netlist(table["trim"]["record"], TRIM_SWITCH, table["r1_ohms"]),
-    "integrator": integrator.netlist,
-}
+# cells with no layout yet, whose schematics the build writes itself
+SCHEMATICS = [name for name in benches.SCHEMATICS if name not in CELLS]
 
 
 def remove_views(out_dir, name):
@@ -63,7 +58,7 @@ def main(argv=None):
     parser.add_argument("out_dir", nargs="?", default="build", metavar="OUTPUT_FOLDER",
                         help="folder that receives gds/, spice/ and Magic's work in mag/ (default: build)")
     parser.add_argument("--kit", help="process kit under $PDK_ROOT (default: $PDK, else sky130A)")
-    parser.add_argument("--cell", action="append", choices=sorted({**CELLS, **SCHEMATICS}),
+    parser.add_argument("--cell", action="append", choices=sorted(benches.SCHEMATICS),
                         help="only this cell (repeatable); cells with no layout yet and the benches are written on every run")
     options = parser.parse_args(argv)
     out_dir = Path(options.out_dir)
@@ -96,8 +91,8 @@ def main(argv=None):
     schematics, decks = {}, {}
     table = attempt(problems, "integrator", integrator.values)
     if table is not None:
-        for name, netlist in SCHEMATICS.items():
-            schematics[name] = attempt(problems, name, lambda: netlist(table))
+        for name in SCHEMATICS:
+            schematics[name] = attempt(problems, name, lambda: benches.SCHEMATICS[name](table))
         for name in benches.BENCHES:
             decks[name] = attempt(problems, f"{name} bench", lambda: benches.render(name, table=table))
 
@@ -121,11 +116,7 @@ def main(argv=None):
     # SCHEMATICS AND BENCHES
     for name, text in schematics.items():
         print(f"{name}: {write_schematic(out_dir, name, text)}")
-    folder = out_dir / "benches"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, text in decks.items():
-        path = folder / f"{name}.sp"
-        path.write_text(text)
+    for path in benches.write(out_dir, decks):
         print(f"bench: {path}")
     return 0
 

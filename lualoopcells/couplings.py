@@ -6,16 +6,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+from .build import CELLS
 from .kit import KitError, find_kit
-from .primitives import current_mirror, input_pair
 from .primitives.magic import MagicError
 from .primitives.record import RecordError
-from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
-
-CELLS = {
-    input_pair.CELL: (input_pair.input_pair, INPUT_PAIR),
-    current_mirror.CELL: (current_mirror.current_mirror, CURRENT_MIRROR),
-}
 
 # The cell is flattened first, so that ext2spice writes one flat netlist that holds the devices
 # placed by the kit's generators and every coupling between them and the wiring.
@@ -71,9 +65,9 @@ def build_and_extract(cell, folder, kit=None):
     """
     if cell not in CELLS:
         raise ExtractionError(f"no laid-out cell named {cell}; the cells are {', '.join(CELLS)}")
-    primitive, record = CELLS[cell]
+    module, record = CELLS[cell]
     kit = kit or find_kit()
-    views = primitive(record, folder, kit.name)
+    views = getattr(module, cell)(record, folder, kit.name)
     return views.spice.read_text(), extract(views.gds, cell, folder, kit)
 
 

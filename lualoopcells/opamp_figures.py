@@ -9,10 +9,11 @@ from pathlib import Path
 
 from . import benches, spice
 from .cells import integrator
+from .corner_table import corner_table
 from .kit import KitError, kit_root
 from .model.report import markdown
 from .primitives.record import RecordError
-from .sizing.opamp.checks import Exact, checks, limits
+from .sizing.opamp.checks import Exact, checks, limits, worst
 from .sizing.opamp.hand import band_share, integrator_load, size
 from .sizing.opamp.lookups import MODELS, look_up
 from .sizing.opamp.record import check, load_record
@@ -103,15 +104,6 @@ def run_bench(run, folder, trim):
 def hand_sizing(corner, kit, folder, record, load):
     lookup = look_up(corner, kit, Path(folder) / f"sizing_{corner.name}", record)
     return lookup, size(lookup, load, record)
-
-
-# WORST PICKS
-def worst(values, highest):
-    """(key, value) with the worst value, the highest when highest, else the lowest."""
-    if not values:
-        raise FiguresError("no figure to pick from")
-    pick = max if highest else min
-    return pick(values.items(), key=lambda item: item[1])
 
 
 # FORMATS
@@ -312,12 +304,6 @@ def worst_table(corners, bench):
 
 
 # SPECIFICATION
-def corner_rows(corners):
-    return markdown(("Corner", "Process", "Supply (V)", "Temperature (C)", "Res and cap"),
-                    [(corner.name, corner.process, f"{corner.vdd:g}", f"{corner.temp:g}",
-                      "typical" if corner.passives == "typ" else corner.passives) for corner in corners.values()])
-
-
 def method_limits(config=CONFIG):
     """Limit and biases of each methods row. A row without a bias runs at the bench's nominal one."""
     found = {}
@@ -343,7 +329,7 @@ def document(corners, bench, hand, limits):
         "The bench figures come from the loop, supply, noise and step benches run alone on the schematics, one "
         f"run a folder, at the nominal trim code unless a table names code {WORST_CODE}. Both run at every "
         "corner of the specification.",
-        corner_rows(corners),
+        corner_table(),
         "## Devices",
         f"Drain current and gm/Id of each device from the hand sizing's look-ups, at ibias {low} and {high} uA.",
         device_table(names, hand),

@@ -130,13 +130,13 @@ def test_a_callers_table_is_used(tmp_path):
     assert benches.values(table)["r2_length"] == 123.0
     assert "L=123 " in benches.render("loop", table=table)
     assert " m=7" in benches.schematics(table)["integrator"]
-    for path in benches.write(tmp_path, table):
+    for path in benches.write(tmp_path, benches.decks(table)):
         assert "L=123 " in path.read_text()
 
 
 @pytest.mark.parametrize("table", [{}, {"ts": 1e-6}], ids=["empty", "partial"])
 def test_an_empty_or_partial_table_is_refused(tmp_path, table):
-    for make in (benches.values, benches.schematics, lambda given: benches.write(tmp_path, given)):
+    for make in (benches.values, benches.schematics, lambda given: benches.write(tmp_path, benches.decks(given))):
         with pytest.raises(benches.BenchError, match="integrator table has no"):
             make(table)
     assert not list(tmp_path.iterdir())

@@ -514,17 +514,6 @@ def test_opamp_figures_say_they_are_generated():
     assert opamp_figures.COMMAND in first and "generated" in first and "must not be edited by hand" in first
 
 
-@pytest.mark.parametrize("values", [{"a": 1.0, "b": 3.0, "c": 2.0}, {"c": 2.0, "b": 3.0, "a": 1.0}])
-def test_figures_worst_in_both_orders(values):
-    assert opamp_figures.worst(values, highest=True) == ("b", 3.0)
-    assert opamp_figures.worst(values, highest=False) == ("a", 1.0)
-
-
-def test_figures_worst_of_nothing_fails():
-    with pytest.raises(opamp_figures.FiguresError):
-        opamp_figures.worst({}, highest=True)
-
-
 SUPPLY_RUN = opamp_figures.Run("supply", "slow", 1.8e-6)
 CODE_RUN = opamp_figures.Run("loop", "slow", 1.2e-6, code=6)
 

@@ -150,6 +150,11 @@ def test_worst_picks_by_value_in_both_orders(values):
     assert corner_check("x", values, 1.5, False, "V").where == "worst corner slow"
 
 
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError, match="nothing to pick"):
+        worst({}, highest=True)
+
+
 # LOOK-UP LOGS
 def test_slow_log_reads(slow_lookup):
     pair = slow_lookup.points["sized"]["M1"]

@@ -71,9 +71,9 @@ def failure(label, reason):
 
 
 def worst(values, highest):
-    """(corner, value) with the worst value: the highest when highest, else the lowest."""
+    """(key, value) with the worst value: the highest when highest, else the lowest."""
     if not values:
-        raise SizingError("no corner to pick from")
+        raise SizingError("nothing to pick the worst from")
     pick = max if highest else min
     return pick(values.items(), key=lambda item: item[1])
 
