@@ -11,7 +11,7 @@ export MPLBACKEND := Agg
 export OPENBLAS_NUM_THREADS := 1
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all layouts test signoff venv clean check-model model-study sizing opamp-figures mismatch-500 help
+.PHONY: all layouts test signoff venv clean check-model model-study sizing opamp-figures mismatch-500 corners help
 
 all: layouts
 	$(SIGNOFF) run $(CONFIG)
@@ -39,6 +39,7 @@ help:
 	@echo "make sizing         runs the op-amp's hand sizing at every corner and prints each check"
 	@echo "make opamp-figures  runs the hand sizing and the benches at every corner and bias, rewrites doc/opamp_figures.md"
 	@echo "make mismatch-500   runs the mismatch bench over 500 samples at the slow corner, rewrites doc/mismatch_500.md"
+	@echo "make corners        runs the loop over MOS, res and cap corners, bias and output level, rewrites doc/corners.md"
 	@echo "make help           lists these targets"
 
 # VIRTUAL ENVIRONMENT
@@ -65,6 +66,9 @@ sizing: | $(VENV)/.installed
 
 opamp-figures: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.opamp_figures
+
+corners: | $(VENV)/.installed
+	$(VENV_PY) -m lualoopcells.corners
 
 model-study: | $(VENV)/.installed
 	$(VENV_PY) -m lualoopcells.model.study

@@ -4,11 +4,14 @@ Design review
 The integrator is a single-ended active-RC stage around a two-stage Miller op-amp with an NMOS
 input pair. Two of its cells are laid out: ``input_pair`` (M1 and M2, 40/2 um each, four fingers
 per device in an ABBA row with dummies) and ``current_mirror`` (M8 diode 2/2, M5 tail 5/2 and M7
-sink 10/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), the reset switch,
-the R1 trim bank (``trim_bank``) and the integrator have schematics, the op-amp has its hand
-sizing (``make sizing``), the model chooses the trim and calibrates it, and the loop,
-supply, noise, step and mismatch benches judge the schematics at every corner that the
-specification names. The behavioural model of the modulator
+sink 12/2, in 0.5 um units interdigitated with dummies). The op-amp (``ota``), with its nulling
+device Mz biased from a replica of its second stage, the reset switch, the R1 trim bank
+(``trim_bank``) and the integrator have schematics, the op-amp has its hand sizing (``make
+sizing``), the model chooses the trim and calibrates it, and the loop, supply, noise, step,
+mismatch and start-up benches judge the schematics at every corner that the specification names.
+``make corners`` runs the loop bench at 81 points of transistor, resistor and capacitor corners
+and bias, with the output at three levels and the resistor's drift applied by hand, and writes
+the note "Loop figures over the corners". The behavioural model of the modulator
 and the integrators' component values exist as well. A finding whose part is not built names the
 row of ``signoff/pending`` that holds it. The note "Op-amp" gives the sizing. The note "Op-amp
 figures", which ``make opamp-figures`` writes, gives every figure of the hand sizing and of the
@@ -84,7 +87,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        also breaks the loop at the op-amp's input and takes the last crossing there. In ``signoff run
        signoff/integrator.toml`` the rows ``unity_gain_frequency_methods`` and
        ``phase_margin_methods`` hold the two together at the nominal bias. At every corner and
-       bias they agree within 0.0333% and 0.0079 deg ("Op-amp figures", Second methods), and a
+       bias they agree within 0.0316% and 0.0082 deg ("Op-amp figures", Second methods), and a
        loop that crosses back up would part them
        (``test_last_crossing_differs_where_the_loop_rises_again``).
    * - 6
@@ -105,12 +108,15 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        60 deg.
      - medium
      - Rz near 1.5/gm6, margin budgeted at the slow corner with the drift applied by hand, MOS
-       nulling resistor as the alternative.
-     - ``make sizing``, check 4: 65.5 deg at the slow corner and ibias 1.2 uA with Rz at 0.88
-       of its 36 kohm. Rz is 2.33/gm6 there, not 1.5/gm6, because the output's load against Cc
-       moves the second pole ("Op-amp", Choices). A MOS in triode was tried and lost the margin
-       at the slow corner. On the loop bench the worst phase margin is 63.7 deg (fast corner,
-       ibias 1.8 uA).
+       nulling resistor as the alternative. The resistor Rz was later replaced by the MOS
+       nulling device Mz with a replica bias (findings 17, 19 and 20).
+     - ``make sizing``, check 4: the hand phase margin with Rz = 1/gds of Mz at the slow and
+       fast corners and ibias 1.2 and 1.8 uA is 67.4 deg at worst (fast corner, ibias 1.8 uA).
+       Rz is 3.00/gm6 at the slow corner and 1.2 uA, not 1.5/gm6, because the output's load
+       against Cc moves the second pole and Mz is sized near the margin's maximum at the fast
+       corner ("Op-amp", Choices). On the loop bench the worst phase margin is 67.8 deg (fast
+       corner, ibias 1.8 uA). ``make corners`` applies the resistor's drift by hand (finding
+       16).
    * - 8
      - The SCR DAC's peak current (about 10*Vref/R) flows through C into the op-amp output. With
        a reference near VDD/2 it exceeds the sink and M6 cuts off on every pulse.
@@ -118,10 +124,10 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - Vref = 0.4 V (UFS 0.8 V peak to peak). The sink must be at least twice the peak plus the
        load current.
      - R1 is now 2 Mohm, so the peak is 2 uA (``tests/test_passives.py``) and the need
-       4.67 uA. ``make sizing``, check 5: with ibias 1.2 uA M7 sinks 6.07 uA at the fast corner,
+       4.67 uA. ``make sizing``, check 5: with ibias 1.2 uA M7 sinks 7.28 uA at the fast corner,
        its least, and ``test_sink_at_low_bias`` holds the mirror's ratio to the need. The step
-       bench drives the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 2.09 uA at
-       least (fast corner) and ``sum`` moves 37.2 mV at most (slow corner) ("Op-amp figures",
+       bench drives the DAC's 2 uA pulse into ``sum``. With ibias 1.2 uA M6 keeps 3.38 uA at
+       least (fast corner) and ``sum`` moves 32.5 mV at most (slow corner) ("Op-amp figures",
        Step). ``test_m6_stays_on_through_the_dac_pulse_with_ibias_low`` holds M6 on at the slow
        corner.
    * - 9
@@ -138,16 +144,16 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - The model keeps that load at 300 kohm or more.
      - The component values put R2 in parallel with Rff1 at 666.7 kohm
        (``.venv/bin/python -m lualoopcells.sizing.passives``), and a test holds the rule at
-       300 kohm (``tests/test_passives.py``). With that load the loop bench gives 67.0 dB at the
+       300 kohm (``tests/test_passives.py``). With that load the loop bench gives 68.0 dB at the
        slow corner and ibias 1.2 uA, on the schematic ("Op-amp figures", Loop).
    * - 11
      - With M8 1.5/2 fed 1.5 uA, M5 6/2 gives a 6 uA tail (3 uA a side) and M7 14/2 mirrors
        14 uA into the second stage, not the 10 uA the plan uses for the sink check.
      - low
-     - The op-amp sizing set the mirror to 4, 10 and 20 units of 0.5/2 um, a tail of 2.5 ibias
-       and a sink of 5 ibias, and R1 to 2 Mohm, which halves the sink's need.
-     - With ibias 1.8 uA the hand sizing gives 15.44 uA at the slow corner, and the supply
-       bench on the schematic 15.44 uA as well ("Op-amp figures", Supply current). Sign-off holds
+     - The op-amp sizing set the mirror to 4, 10 and 24 units of 0.5/2 um, a tail of 2.5 ibias
+       and a sink of 6 ibias, and R1 to 2 Mohm, which halves the sink's need.
+     - With ibias 1.8 uA the hand sizing gives 20.03 uA at the slow corner, and the supply
+       bench on the schematic 20.03 uA as well ("Op-amp figures", Supply current). Sign-off holds
        it in the row ``supply_current_high_bias``.
 
 Second review
@@ -202,8 +208,8 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
        3.2 MHz, and M7's sink falls from 10 to 8 uA, under the 9.5 uA need.
      - In the pair study below, gm falls to 0.808 of nominal at 2.4 uA, so the UGF projects to
        3.07 MHz, under the limit. The op-amp was then sized at 1.2 uA. The loop bench on the
-       integrator's schematic gives 3.54 MHz at the slow corner and 1.2 uA ("Op-amp figures",
-       Loop, and ``test_ugf_at_low_bias``, which now passes). M7 sinks 6.07 uA at the fast
+       integrator's schematic gives 3.85 MHz at the slow corner and 1.2 uA ("Op-amp figures",
+       Loop, and ``test_ugf_at_low_bias``, which now passes). M7 sinks 7.28 uA at the fast
        corner, its least, against a need of 4.67 uA (``test_sink_at_low_bias``).
      - met on the schematic
      - ``integrator:spec:dc_gain_low_bias``, ``integrator:spec:unity_gain_frequency_low_bias``
@@ -211,7 +217,7 @@ trimmed, calibrated chip and pass, and the untrimmed runs stay as tests that sho
 
 Note that the UGF projection scales only gm1. With ibias low the second stage also runs 20% lower,
 which moves the second pole down. The loop bench reads the phase margin at 1.2 uA, and the lowest
-is 64.2 deg at the fast corner, against 55 deg.
+is 72.3 deg at the fast corner, against 55 deg.
 
 Case 1 is missed by a span study that maps the spread onto every integrator gain alike, as "On
 Continuous-Time Incremental Sigma-Delta ADCs With Extended Range" does in Section V-C, because
@@ -343,7 +349,7 @@ calibration) and in the integrator's schematic. Finding 15 is the bias tolerance
        10 pA, and 79.4 fF on ``sum`` at the worst code, 6, against 45 to 79 fF over the codes.
        The bank and the reset switch leak 0.989 mV into ``sum`` through R1 against 1 mV
        (finding 21 of the review of the drift-robust compensation).
-       At code 6 the loop bench gives 3.55 MHz and 63.7 deg at worst over the corners and
+       At code 6 the loop bench gives 3.85 MHz and 67.7 deg at worst over the corners and
        biases ("Op-amp figures", Worst trim code), against the 3.2 MHz and 55 deg of the rows
        ``unity_gain_frequency_worst_code`` and ``phase_margin_worst_code``. With ss devices at
        -40 C and 1.62 V the switch reaches 139 kohm and drifts 249% of a step, which no
@@ -353,13 +359,129 @@ calibration) and in the integrator's schematic. Finding 15 is the bias tolerance
      - With ibias 20% low the weak-inversion pair loses 20% of gm, and the slow-corner UGF falls
        from about 3.8 to 3.0 MHz against 3.2 MHz. Rz gm6 falls too, which moves the zero.
      - high
-     - The op-amp is sized at 1.2 uA for gain, UGF, phase margin, Rz and the sink, and at
-       1.8 uA for the supply current. Project rows at 1.2 uA and 1.8 uA hold the loop and
-       supply figures against the same limits.
-     - ``make sizing`` checks the UGF at 1.2 uA (3.53 MHz in the hand model at the slow corner) and the
-       supply current at 1.8 uA (15.4 uA). On the schematic the loop bench gives 3.54 MHz,
-       67.0 dB and 64.2 deg at worst with ibias 1.2 uA, and 63.7 deg at 1.8 uA ("Op-amp
+     - The op-amp is sized at 1.2 uA for gain, UGF and the sink, at 1.2 and 1.8 uA for the
+       phase margin and the nulling device Mz, and at 1.8 uA for the supply current. Project
+       rows at 1.2 uA and 1.8 uA hold the loop and supply figures against the same limits.
+     - ``make sizing`` checks the UGF at 1.2 uA (3.65 MHz in the hand model at the slow corner) and the
+       supply current at 1.8 uA (20 uA). On the schematic the loop bench gives 3.85 MHz,
+       68.0 dB and 72.3 deg at worst with ibias 1.2 uA, and 67.8 deg at 1.8 uA ("Op-amp
        figures", Loop). Sign-off also runs the mismatch bench on 40 samples at the slow corner
        with each of the two biases (rows ``mismatch_yield_low_bias`` and
        ``mismatch_yield_high_bias``). The rows stay listed as ``integrator:spec:*_low_bias`` and
        ``*_high_bias`` until the layout exists.
+
+Review of the op-amp and its compensation
+-----------------------------------------
+
+Findings 16 and 17 are those of "Design review of the integrator plan", section "Review of the
+op-amp on its schematic", and findings 19 and 20 those of its section "Review of the drift-robust
+compensation". The failing cases are the review's own runs, on the first sizing with a
+res_xhigh_po Rz (16 and 17) and on the feasibility netlist of the replica bias (19 and 20). The
+note "Op-amp" (Compensation over the corners) gives the design that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - ngspice drops the res_xhigh_po card's temperature coefficient (-2.47e-3/K at 2 kohm/sq),
+       because the combined library writes the body as an expression. A lone 2 Mohm body reads
+       1.999 Mohm at 125 C, where the card gives 0.78 of its 27 C value. With the drift applied
+       by scaling L, the fast corner at 1.8 uA fell from 62.3 to 57.1 deg, and the slow corner
+       at 1.2 uA from 3.65 to 3.34 MHz and from 67.0 to 65.5 dB.
+     - high
+     - ``make corners`` renders the cells and the loop deck with the body of every
+       res_xhigh_po_0p69 scaled by the card's drift at the corner's temperature and the
+       resistor corner's sheet, and holds the dc gain, UGF and phase margin to the
+       specification's limits. It never changes a signed-off netlist. The op-amp holds no
+       resistor any more (finding 17), so the drift reaches the loop through R1, R2 and Rff1.
+     - CI runs ``make corners`` after sign-off and fails when the note "Loop figures over the
+       corners" differs from a fresh run. ``tests/test_corners.py`` holds the drift factor
+       against the card by hand at three sheets and three temperatures
+       (``test_drift_factor_is_the_cards_by_hand``), refuses a card that the kit does not give
+       exactly once (``test_a_card_that_is_not_found_once_is_refused``), a resistor of another
+       width and one without its length, and drifts the deck and the cells once at the
+       corner's temperature (``test_deck_and_cells_drift_once_at_the_corners_temperature``). As
+       a second method, a lone resistor scaled the same way meets the card's formula by hand
+       within 0.2% at 125 C and -40 C, at 0.78 and 1.17 of its 27 C value
+       (``test_drifted_lone_resistor_meets_the_cards_formula``).
+   * - 17
+     - Resistor and capacitor process vary apart, and sign-off pairs them. With the drift, over
+       81 points of MOS, res and cap corners and ibias, the res_xhigh_po Rz left 32.8 deg at
+       ff, res high, cap low and 1.8 uA. No rescale of Rz and Cc, no larger M6 and M7 and no
+       other kit resistor held 60 deg and 3.5 MHz together.
+     - high
+     - The nulling resistor is Mz, three nfet_01v8_lvt units of 0.7/1.9 um in triode. Its gate
+       comes from a replica of M6 (M11, with M10, M12 and M9), so Rz follows 1/gm6 over
+       process, temperature and bias. The own corner run takes the res and cap corners apart.
+     - Over the 81 points and three output levels ``make corners`` gives worst figures of
+       63.17 dB (slow, res low, cap low, 1.2 uA, vcm - 0.45 V), 3.545 MHz (slow, res low, cap
+       high, 1.2 uA, vcm + 0.45 V) and 66.36 deg (fast, res high, cap low, 1.8 uA, vcm - 0.45 V),
+       against limits of 60 dB, 3.2 MHz and 55 deg and aims of 63 dB, 3.5 MHz and 60 deg ("Loop
+       figures over the corners", Worst figures). ``tests/test_corners.py`` holds the models of
+       a transistor corner with the res and cap corners apart
+       (``test_models_of_a_mos_corner_with_res_and_cap_apart``), the worst pick in both orders
+       (``test_worst_pick_in_both_orders``), a point just past each limit
+       (``test_a_point_just_past_a_limit_fails``) and a deck that fails
+       (``test_command_fails_a_deck_that_fails_and_runs_every_other``). In the hand sizing Rz
+       gm6 stays between 2.88 and 3.02 over the corners and both biases ("Op-amp figures",
+       Replica).
+   * - 19
+     - At -40 C the feasibility sizing left Mz about 80 mV below threshold. With the output at
+       vcm - 0.45 V (fast corner, 1.2 uA) the load current takes 1.2 uA from M6, the first
+       stage's output moves 16 mV against the replica, Mz goes from 43 to 67 kohm while gm6
+       falls 13%, and the phase margin falls from 65.2 to 40.4 deg. The loop bench and the
+       81-point run held the output at vcm, so neither saw it.
+     - high
+     - Mz and M10 run above threshold at every corner and bias, with the margin of finding 20.
+       ``make sizing`` holds M11 at M6's current density, the replica's tracking and the
+       headroom of the feed M12 and the sink M9 (checks 6, 7 and 9). The loop bench holds the
+       output at vcm + out_offset, own rows run it 0.45 V either side of vcm, and ``make
+       corners`` runs all three levels. The plan's overdrive near 0.15 V is not reached
+       (finding 20).
+     - In the sign-off run of this commit, on the schematic, ``dc_gain_output_swing`` gives
+       66.26 dB (slow, 1.2 uA, vcm - 0.45 V) against 60 dB,
+       ``unity_gain_frequency_output_swing`` 3.635 MHz (slow, 1.2 uA, vcm + 0.45 V) against
+       3.2 MHz and ``phase_margin_output_swing`` 66.50 deg (fast, 1.8 uA, vcm - 0.45 V) against
+       55 deg. ``make corners`` puts its worst phase margin at vcm - 0.45 V as well (finding
+       17). ``make sizing``, check 7: the replica is 5.93 mV from the first stage's output at
+       worst (slow, ibias 1.2 uA) against 15 mV. Check 9: the feed keeps 0.07 V over vdsat at
+       worst (slow, ibias 1.8 uA) against 0.05 V. Through the step bench's input step and DAC
+       pulses Mz stays in triode at every corner, with 0.038 V of overdrive and 0.008 V of
+       margin to saturation at least ("Op-amp figures", Step). ``tests/test_opamp_sizing.py``
+       holds checks 7 and 9 just either side of their limits
+       (``test_replica_checks_at_their_limits``), and ``tests/test_benches.py`` holds the own
+       rows' settings (``test_own_row_has_its_limits_corners_and_samples``).
+   * - 20
+     - Mismatch in Mz's gate drive (M11 against M6, M10 against Mz, feed against sink) spread the
+       phase margin with a 9.6 deg sigma at the fast corner and 1.5 uA. Nine of 40 samples fell
+       under 55 deg, the least to 22.1 deg. The mismatch bench printed no margin and ran at the slow
+       corner only, where the least was 64.9 deg.
+     - high
+     - ``make sizing`` holds Mz 6 sigmas of its gate-drive error or more above threshold
+       (check 8), with the sigma from the kit's coefficients for the four matched pairs (Mz
+       and M10, M11 and M6, M12 and M3, M9 and M8). Mz is sized near the maximum of the phase
+       margin against Rz at the fast corner, so a drive error moves the margin least. M11 has
+       three units, and M10 is of Mz's unit and will be drawn beside it. The mismatch bench
+       prints each sample's phase margin in integrate and reset modes, and own rows hold it
+       over 40 samples at the slow and fast corners with ibias 1.2 and 1.8 uA.
+     - In the sign-off run of this commit ``phase_margin_mismatch`` and
+       ``phase_margin_reset_mismatch`` give 60.62 and 58.57 deg in their least sample, both at
+       the fast corner with 1.8 uA in sample 31 of 40, against 55 deg. ``make sizing``, check 8:
+       6.48 sigma at worst (fast, ibias 1.2 uA) against 6 sigma. The overdrive there is
+       0.072 V, short of the plan's 0.15 V, and the three trials of ``test_overdrive_trial``
+       raise the least overdrive to 0.078, 0.110 and 0.102 V but each fails a check ("Op-amp",
+       Compensation over the corners). In runs during sizing that are not kept, Mz of 2 units
+       with Cc of 6 units of 10.5 um left 38.5 deg in the least of 40 samples at the fast
+       corner. ``tests/test_opamp_sizing.py`` holds the gate-drive sigma by hand
+       (``test_gate_drive_sigma_by_hand``) and check 8 at its limit and in both orders
+       (``test_overdrive_check_at_its_limit``,
+       ``test_overdrive_check_names_the_worst_in_both_orders``), and ``tests/test_benches.py``
+       holds the reset-mode margin against the loop bench's
+       (``test_mismatch_reset_margin_matches_the_loop_benchs``). M10 has no layout yet
+       (``cell:ota``).

@@ -1,4 +1,6 @@
 import argparse
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -11,7 +13,7 @@ from .sizing.opamp import record as opamp_record
 from .sizing.opamp.rules import BAND
 from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
-BENCHES = ("loop", "supply", "noise", "step", "mismatch")
+BENCHES = ("loop", "supply", "noise", "step", "mismatch", "startup")
 IBIAS_A = 1.5e-6
 # Half to twice nominal takes in the specification's 1.2 to 1.8 uA with room to explore, and
 # refuses a bias typed in the wrong unit. Further out the op-amp is no longer the one its sizing
@@ -20,9 +22,12 @@ IBIAS_A = 1.5e-6
 IBIAS_RANGE_A = (IBIAS_A / 2, 2 * IBIAS_A)
 DC_STEP = 20e-6                 # V each side of the balance point, open-loop slope
 EDGE = 10e-9                    # s, source edges and twice the time step
-# M6's current on the schematic; sign-off's copy of the step deck leaves it out, because
-# extraction renames the devices
-M6_CURRENT = {"name": "m6_min_a", "vector": "@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"}
+# start-up bench: supply ramp, the time then given to settle, and the largest time step
+STARTUP = {"ramp": 10e-6, "settle": 50e-6, "step": 20e-9}
+# Probes of the step deck's devices on the schematic, each the least of its trace over the step and
+# the DAC pulses. Sign-off's copy leaves them out, because extraction renames the devices.
+M6_CURRENT = {"name": "m6_min_a", "vectors": ["@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"],
+              "trace": "@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"}
 # cells whose schematics a deck run outside sign-off includes
 CELLS = ("input_pair", "current_mirror", "ota", "reset_switch", "trim_bank", "integrator")
 # what the benches read of the integrator's table
@@ -89,8 +94,21 @@ def values(table=None):
         "times": step_times(ts),
         "pulses": [{"start": 4 * ts, "sign": 1}, {"start": 8 * ts, "sign": -1}],
         "probes": [],
+        "startup": STARTUP,
         "limits": mismatch_limits(),
     }
+
+
+def nulling_probes(model):
+    """Mz's least overdrive and least margin to saturation, for its model in the op-amp's record."""
+    device = f"@m.xdut.xamp.xmz.m{model}"
+    vgs, vth, vds = (f"{device}[{name}]" for name in ("vgs", "vth", "vds"))
+    return [{"name": "mz_overdrive_min_v", "vectors": [vgs, vth], "trace": f"{vgs} - {vth}"},
+            {"name": "mz_triode_margin_min_v", "vectors": [vgs, vth, vds], "trace": f"{vgs} - {vth} - abs({vds})"}]
+
+
+def step_probes():
+    return [M6_CURRENT, *nulling_probes(opamp_record.check(opamp_record.load_record())["nulling"][0])]
 
 
 def check_bench(name):
@@ -157,7 +175,7 @@ def check_bias(ibias):
 
 def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
     """A bench deck that runs outside sign-off at one of the specification's corners, its cells
-    written beside it. The step deck also prints M6's least current here, on the schematic."""
+    written beside it. The step deck also prints its device probes here, on the schematic."""
     check_bench(name)
     corner = corner_named(corner)
     check_bias(parameters.get("ibias", IBIAS_A))
@@ -169,7 +187,7 @@ def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
     texts = {folder / f"{cell}.spice": text for cell, text in schematics(table).items()}
     includes = [f".include {path.resolve()}" for path in texts]
     header = spice.header(corner, kit_root, mismatch) + "\n".join(includes)
-    parameters.setdefault("probes", [M6_CURRENT] if name == "step" else [])
+    parameters.setdefault("probes", step_probes() if name == "step" else [])
     deck = render(name, header=header, table=table, **parameters)
 
     folder.mkdir(parents=True, exist_ok=True)
@@ -198,9 +216,28 @@ def unit(name):
     raise BenchError(f"the figure {name} has no unit")
 
 
-def figure_lines(log):
-    """One line per printed figure: name, value in one format, and unit."""
-    return [f"{name:<20} = {float(value):12.5e} {unit(name)}" for name, value in spice.VALUE.findall(log)]
+def printed_names(deck):
+    """The figures a deck prints with echo or meas, in its order."""
+    return [echoed or measured for echoed, measured in re.findall(r'^(?:echo "(\w+) = |meas \w+ (\w+) )', deck, re.M)]
+
+
+def figure_lines(log, names):
+    """One line per figure: name, value in one format, and unit. Every name must be printed exactly
+    once as a finite number."""
+    lines = []
+    for name in names:
+        found = re.findall(rf"^[ \t]*{name}[ \t]*=.*$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"the log prints {name} {len(found)} times, not once")
+        match = spice.VALUE.fullmatch(found[0])
+        try:
+            value = float(match[2])
+        except (TypeError, ValueError):
+            raise BenchError(f"the log's line {found[0].strip()!r} is garbled") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} = {value} is not finite")
+        lines.append(f"{name:<20} = {value:12.5e} {unit(name)}")
+    return lines
 
 
 # COMMAND LINE
@@ -228,7 +265,8 @@ def main(argv=None):
     options = parser(corners).parse_args(argv)
     folder = Path(options.folder) / run_name(options.bench, options.corner, options.ibias)
     try:
-        lines = figure_lines(run_alone(options.bench, options.corner, folder, ibias=options.ibias))
+        deck = alone(options.bench, options.corner, folder, ibias=options.ibias)
+        lines = figure_lines(spice.run(deck, folder), printed_names(deck))
     except (kit.KitError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -32,7 +32,8 @@ TIMEOUT = 300                   # s for one deck, against about 6 s for the loop
 # The hand sizing's two sets and the benches' nominal bias
 LOW, NOMINAL, HIGH = SETS["sized"], benches.IBIAS_A, SETS["supply"]
 BIASES = (LOW, NOMINAL, HIGH)
-DEVICES = (("M1, M2", "M1"), ("M3, M4", "M3"), ("M6", "M6"), ("M5", "M5"), ("M7", "M7"), ("M8", "M8"))
+DEVICES = (("M1, M2", "M1"), ("M3, M4", "M3"), ("M6", "M6"), ("M5", "M5"), ("M7", "M7"), ("M8", "M8"),
+           ("MZ", "MZ"), ("M10", "M10"), ("M11", "M11"), ("M12", "M12"), ("M9", "M9"))
 
 # FIGURES EACH BENCH MUST PRINT
 FIGURES = {
@@ -40,7 +41,8 @@ FIGURES = {
              "pm_gap_deg", "trim_code"),
     "supply": ("idd_a", "trim_code"),
     "noise": ("r1_ohms", "vin_rms_v", "vin_rms_v_devices", "trim_code"),
-    "step": ("slope_error", "out_min_v", "out_max_v", "sum_excursion_v", "settling_error", "m6_min_a", "trim_code"),
+    "step": ("slope_error", "out_min_v", "out_max_v", "sum_excursion_v", "settling_error", "m6_min_a",
+             "mz_overdrive_min_v", "mz_triode_margin_min_v", "trim_code"),
 }
 METHOD_ROWS = (("dc_gain_methods", "dc_gain_gap_db"), ("unity_gain_frequency_methods", "ugf_gap"),
                ("phase_margin_methods", "pm_gap_deg"))
@@ -138,14 +140,19 @@ class Hand:
         return found
 
 
+def gm_over_id(name, point):
+    # Mz carries no current, so it has no gm/Id.
+    return None if name == "MZ" else point.gm_over_id
+
+
 def device_table(corners, hand):
     rows = []
     for corner in corners:
         points = hand.lookups[corner].points
         for label, name in DEVICES:
             low, high = points["sized"][name], points["supply"][name]
-            rows.append((corner, label, fixed(low.id, 1e6, 3), fixed(low.gm_over_id), fixed(high.id, 1e6, 3),
-                         fixed(high.gm_over_id)))
+            rows.append((corner, label, fixed(low.id, 1e6, 3), fixed(gm_over_id(name, low)), fixed(high.id, 1e6, 3),
+                         fixed(gm_over_id(name, high))))
     low, high = microamps(LOW), microamps(HIGH)
     return markdown(("Corner", "Device", f"Id at {low} uA (uA)", f"gm/Id at {low} uA (1/V)", f"Id at {high} uA (uA)",
                      f"gm/Id at {high} uA (1/V)"), rows)
@@ -156,11 +163,26 @@ def hand_table(corners, hand):
     for corner in corners:
         sizing = hand.sizings[corner]
         rows.append((corner, fixed(sizing.pair_vds, digits=3), fixed(sizing.loop.first, 1e15), fixed(sizing.loop.out, 1e12, 2),
-                     fixed(sizing.loop.cc, 1e12, 3), fixed(sizing.rz_gm6, digits=2),
+                     fixed(sizing.loop.cc, 1e12, 3), fixed(sizing.loop.rz, 1e-3), fixed(sizing.rz_gm6, digits=2),
                      fixed(sizing.systematic_offset, 1e3, 3), fixed(sizing.offset_sigma, 1e3, 2),
                      fixed(sizing.sink, 1e6, 2), fixed(sizing.sink_need, 1e6, 2)))
     return markdown(("Corner", "Pair VDS (V)", "First-stage node (fF)", "Output load (pF)", "Cc at the corner (pF)",
-                     "Rz gm6", "Systematic offset (mV)", "Offset sigma (mV)", "M7 sink (uA)", "Sink need (uA)"), rows)
+                     "Rz (kohm)", "Rz gm6", "Systematic offset (mV)", "Offset sigma (mV)", "M7 sink (uA)",
+                     "Sink need (uA)"), rows)
+
+
+def replica_table(corners, hand):
+    rows = []
+    for corner in corners:
+        sizing = hand.sizings[corner]
+        for group, ibias in SETS.items():
+            replica, gm6 = sizing.replica[group], sizing.points[group]["M6"].gm
+            rows.append((corner, microamps(ibias), fixed(replica.rz, 1e-3), fixed(replica.rz * gm6, digits=2),
+                         fixed(replica.overdrive, digits=3), fixed(replica.sigma, 1e3, 2),
+                         fixed(replica.overdrive_sigmas, digits=2), f"{replica.tracking * 1e3:+.2f}",
+                         fixed(replica.feed, digits=3), fixed(replica.sink, digits=3)))
+    return markdown(("Corner", "ibias (uA)", "Rz (kohm)", "Rz gm6", "Mz overdrive (V)", "Gate drive sigma (mV)",
+                     "Overdrive (sigma)", "V(rep) - V(first) (mV)", "Feed headroom (V)", "Sink headroom (V)"), rows)
 
 
 def hand_noise_table(corners, hand):
@@ -253,9 +275,11 @@ def step_table(corners, bench):
         found = bench[Run("step", corner, LOW)]
         rows.append((corner, f"{found['slope_error'] * 100:+.1f}", fixed(found["out_min_v"], digits=3),
                      fixed(found["out_max_v"], digits=3), fixed(found["sum_excursion_v"], 1e3),
-                     f"{found['settling_error']:.1e}", fixed(found["m6_min_a"], 1e6, 2)))
+                     f"{found['settling_error']:.1e}", fixed(found["m6_min_a"], 1e6, 2),
+                     fixed(found["mz_overdrive_min_v"], digits=3), fixed(found["mz_triode_margin_min_v"], digits=3)))
     return markdown(("Corner", "Slope error (%)", "Output low (V)", "Output high (V)", "sum excursion (mV)",
-                     "Settling error", "M6 least (uA)"), rows)
+                     "Settling error", "M6 least (uA)", "Mz overdrive least (V)", "Mz margin to saturation least (V)"),
+                    rows)
 
 
 def gap_text(name, value):
@@ -331,11 +355,18 @@ def document(corners, bench, hand, limits):
         "corner of the specification.",
         corner_table(),
         "## Devices",
-        f"Drain current and gm/Id of each device from the hand sizing's look-ups, at ibias {low} and {high} uA.",
+        f"Drain current and gm/Id of each device from the hand sizing's look-ups, at ibias {low} and {high} uA. "
+        "Mz sits at VDS = 0 and carries no current, so it has no gm/Id.",
         device_table(names, hand),
         "## Hand figures by corner",
-        f"The hand sizing at ibias {low} uA. Rz gm6 takes Rz at the corner's sheet resistance.",
+        f"The hand sizing at ibias {low} uA. Rz is 1/gds of Mz at the corner, from the look-up.",
         hand_table(names, hand),
+        "## Replica",
+        "Rz is 1/gds of Mz, the overdrive is VGS - Vth of Mz against the sigma of its gate drive error from the "
+        "four matched pairs, V(rep) - V(first) is the replica's tracking error, and the feed's and the sink's "
+        f"headroom are |VDS| - |vdsat| of M12 and VDS - vdsat of M9, all from the hand sizing at ibias {low} and "
+        f"{high} uA.",
+        replica_table(names, hand),
         "## Loop",
         f"The loop bench at ibias {low}, {nominal} and {high} uA, with the hand model beside it. The hand "
         f"sizing gives the dc gain at {low} uA only, and no figure at {nominal} uA.",
@@ -360,7 +391,9 @@ def document(corners, bench, hand, limits):
         f"Flicker cards of the pair's and the load's bins at the {SLOW} corner, and the kit's mismatch coefficients.",
         kit_table(hand),
         "## Step",
-        f"The step bench at ibias {low} uA. The slope error is the ramp against 1/(R1 C1) of the records.",
+        f"The step bench at ibias {low} uA. The slope error is the ramp against 1/(R1 C1) of the records. Mz's "
+        "overdrive is VGS - Vth and its margin to saturation is VGS - Vth - |VDS|, each the least over the input "
+        "step and the DAC pulses.",
         step_table(names, bench),
         "## Second methods",
         "Gaps between the loop bench's two methods by corner and bias.",

@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
 LIBRARY = Path("libs.tech") / "combined" / "sky130.lib.spice"
+PASSIVE_CORNERS = ("low", "nom", "high")
+PAIR_NAMES = {"low": "low", "nom": "typical", "high": "high"}     # as the rescap pair files spell them
 
 # ngspice start-up, as the kit's spinit asks: BSIM compatibility with nf and W, one thread
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
@@ -80,14 +82,34 @@ def section(path, name):
             yield line
 
 
-def models(corner, kit_root, mismatch=False):
+def corner_models(process, res, cap, kit_root, mismatch=False):
+    """The transistor corner's section with the res and cap corners' parameter files swapped in."""
     # The library pairs its res and cap corners with typical transistors only, so the passive
     # files are swapped into the transistor corner's section here.
-    text = "\n".join(section(library(kit_root), corner.process + ("_mm" if mismatch else "")))
-    if corner.passives != "typ":
-        text = text.replace("res_nom", f"res_{corner.passives}").replace("cap_nom", f"cap_{corner.passives}")
-        text = text.replace("res_typical__cap_typical", f"res_{corner.passives}__cap_{corner.passives}")
-    return text
+    for kind, name in (("res", res), ("cap", cap)):
+        if name not in PASSIVE_CORNERS:
+            raise SpiceError(f"no {kind} corner named {name}; the kit's are {', '.join(PASSIVE_CORNERS)}")
+    path = library(kit_root)
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{res}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{cap}.spice"}
+    # The rescap pairs differ only in legacy devices' corner values and include one res_xhigh_po_0p69 wrapper.
+    pair = f"res_{PAIR_NAMES[res]}__cap_{PAIR_NAMES[cap]}"
+    if all((path.parent / "rescap" / f"{pair}{ending}.spice").is_file() for ending in ("", "__lin")):
+        swaps |= {f"res_typical__cap_typical{ending}.spice": f"{pair}{ending}.spice" for ending in ("", "__lin")}
+
+    name = process + ("_mm" if mismatch else "")
+    lines = list(section(path, name))
+    for old, new in swaps.items():
+        found = [index for index, line in enumerate(lines) if line.startswith(".include ") and line.endswith("/" + old)]
+        if len(found) != 1:
+            raise SpiceError(f"section {name} of {path} includes {old} {len(found)} times, not once")
+        lines[found[0]] = lines[found[0]].removesuffix(old) + new
+    return "\n".join(lines)
+
+
+def models(corner, kit_root, mismatch=False):
+    passives = "nom" if corner.passives == "typ" else corner.passives
+    return corner_models(corner.process, passives, passives, kit_root, mismatch)
 
 
 def header(corner, kit_root, mismatch=False):

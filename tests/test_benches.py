@@ -1,9 +1,11 @@
 import math
 import re
+import tomllib
 
 import pytest
 
 from lualoopcells import benches, kit, spice
+from lualoopcells.sizing.opamp import record as opamp_record
 
 ROWS = {"dc_gain_db": 60, "ugf_hz": 3.2e6, "pm_deg": 55}
 
@@ -32,12 +34,14 @@ def test_loop_bench_at_the_slow_corner(tmp_path):
 def test_supply_is_printed_positive_and_near_the_mirror_sum(tmp_path):
     from lualoopcells.primitives import current_mirror
     from lualoopcells.sizing.first_cells import CURRENT_MIRROR
+    from lualoopcells.sizing.opamp.record import load_record, sink_device
 
     ibias = 1.8e-6
     log = benches.run_alone("supply", "typical", tmp_path, ibias=ibias)
     idd = spice.figures(log, ["idd_a"])["idd_a"]
     widths = {device.name: device.w for device in current_mirror.devices(CURRENT_MIRROR)}
-    by_hand = ibias * (1 + (widths["M5"] + widths["M7"]) / widths["M8"])
+    widths["M9"] = sink_device(load_record()).w
+    by_hand = ibias * (1 + (widths["M5"] + widths["M7"] + widths["M9"]) / widths["M8"])
     assert idd == pytest.approx(by_hand, rel=0.05)
 
 
@@ -72,10 +76,50 @@ def test_signoff_step_deck_reads_no_inner_device():
     assert "@m" not in benches.render("step")
 
 
+def test_step_deck_alone_probes_mz_by_the_records_model(tmp_path, monkeypatch):
+    record = opamp_record.load_record()
+    model = record["nulling"]["model"]
+    deck = benches.alone("step", "typical", tmp_path / "record")
+    for quantity in ("vgs", "vth", "vds"):
+        assert f"@m.xdut.xamp.xmz.m{model}[{quantity}]" in deck
+    assert benches.printed_names(deck)[-3:] == ["m6_min_a", "mz_overdrive_min_v", "mz_triode_margin_min_v"]
+    signoff = benches.render("step")
+    assert "xmz" not in signoff and "mz_" not in signoff
+
+    other = next(name for name in opamp_record.NULLING_MODELS if name != model)
+    changed = dict(record, nulling=dict(record["nulling"], model=other))
+    monkeypatch.setattr(opamp_record, "load_record", lambda *arguments: changed)
+    deck = benches.alone("step", "typical", tmp_path / "other")
+    assert f"@m.xdut.xamp.xmz.m{other}[vgs]" in deck and f"xmz.m{model}[" not in deck
+
+
+def read_traces(path):
+    """wrdata columns: each vector after its own time column."""
+    rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
+    return [row[0] for row in rows], [row[1::2] for row in rows]
+
+
+def test_mz_figures_are_the_least_of_their_traces(tmp_path):
+    # At the fast corner with ibias low, vds swings both ways through the DAC pulses and Mz leaves triode.
+    probes = benches.step_probes()
+    vgs, vth, vds = probes[2]["vectors"]
+    deck = benches.alone("step", "fast", tmp_path, ibias=1.2e-6)
+    deck = deck.replace(".endc", f"wrdata traces.txt {vgs} {vth} {vds}\n.endc")
+    found = spice.figures(spice.run(deck, tmp_path), ["mz_overdrive_min_v", "mz_triode_margin_min_v"])
+
+    times, values = read_traces(tmp_path / "traces.txt")
+    window = benches.values()["times"]
+    inside = [row for time, row in zip(times, values) if window["ramp"] <= time <= window["stop"]]
+    assert min(row[2] for row in inside) < 0 < max(row[2] for row in inside)
+    assert found["mz_overdrive_min_v"] == pytest.approx(min(row[0] - row[1] for row in inside), abs=1e-6)
+    assert found["mz_triode_margin_min_v"] == pytest.approx(min(row[0] - row[1] - abs(row[2]) for row in inside), abs=1e-6)
+
+
 # SUPPLY
 def test_supply_is_the_sum_of_its_branches(tmp_path):
     ibias = 1.5e-6
-    branches = " + ".join(f"abs(@m.xdut.xamp.{name}.msky130_fd_pr__pfet_01v8[id])" for name in ("xm3", "xm4", "xm6"))
+    branches = " + ".join(f"abs(@m.xdut.xamp.{name}.msky130_fd_pr__pfet_01v8[id])"
+                          for name in ("xm3", "xm4", "xm6", "xm11", "xm12"))
     deck = benches.alone("supply", "typical", tmp_path, ibias=ibias)
     deck = deck.replace(".endc", f'let branches = {branches} + {ibias:g}\necho "branches_a = $&branches"\n.endc')
     found = spice.figures(spice.run(deck, tmp_path), ["idd_a", "branches_a"])
@@ -86,7 +130,7 @@ def test_supply_is_the_sum_of_its_branches(tmp_path):
 @pytest.fixture(scope="module")
 def mismatch_figures(tmp_path_factory):
     log = benches.run_alone("mismatch", "slow", tmp_path_factory.mktemp("mismatch"))
-    return spice.figures(log, ["dc_gain_db", "ugf_hz", "offset_v", "sample_pass"])
+    return spice.figures(log, ["dc_gain_db", "ugf_hz", "offset_v", "sample_pass", "pm_deg", "reset_pm_deg"])
 
 
 def test_mismatch_deck_passes_the_nominal_op_amp(mismatch_figures):
@@ -107,6 +151,27 @@ def test_mismatch_pass_just_past_each_limit(tmp_path, mismatch_figures, limit, s
     assert spice.figures(log, ["sample_pass"])["sample_pass"] == expected
 
 
+def test_mismatch_deck_prints_the_reset_margin_with_reset_high():
+    deck = benches.render("mismatch")
+    assert ".csparam supply={vdd}\n" in deck and "Vreset reset 0 0\n" in deck
+    assert deck.count('echo "reset_pm_deg = ') == 1 and deck.count('echo "pm_deg = ') == 1
+    control = deck[deck.index(".control"):]
+    high = control.index("alter vreset dc = $&supply\n")
+    assert control.index('echo "sample_pass = ') < high < control.index("meas ac reset_ugf_hz ")
+    assert control.count("alter vreset") == 1
+
+
+def test_mismatch_reset_margin_matches_the_loop_benchs(tmp_path):
+    # At the fast corner with ibias high the two modes' margins differ by about 2 deg.
+    found = {}
+    for name in ("loop", "mismatch"):
+        log = benches.run_alone(name, "fast", tmp_path / name, ibias=1.8e-6)
+        found[name] = spice.figures(log, ["pm_deg", "reset_pm_deg"])
+    assert found["mismatch"]["reset_pm_deg"] == pytest.approx(found["loop"]["reset_pm_deg"], abs=0.05)
+    assert found["mismatch"]["pm_deg"] == pytest.approx(found["loop"]["pm_deg"], abs=0.05)
+    assert abs(found["mismatch"]["pm_deg"] - found["mismatch"]["reset_pm_deg"]) > 1
+
+
 def test_mismatch_limits_come_from_the_row(tmp_path):
     assert benches.mismatch_limits() == {"gain_min_db": 60, "ugf_min_hz": 3.2e6, "offset_max_v": 5e-3}
     broken = tmp_path / "limits.toml"
@@ -120,6 +185,98 @@ def test_mismatch_limits_come_from_the_row(tmp_path):
     broken.write_text(row + row)
     with pytest.raises(spice.SpiceError):
         benches.mismatch_limits(broken)
+
+
+# START-UP
+def test_startup_deck_ramps_vdd_and_prints_both_figures():
+    deck = benches.render("startup")
+    ramp, settle = benches.STARTUP["ramp"], benches.STARTUP["settle"]
+    assert f"Vdd vdd 0 dc {{vdd}} pwl(0 0 {ramp:g} {{vdd}})\n" in deck
+    assert "Ibias vdd bias {ibias}\n" in deck and "Ereset reset 0 vdd 0 1\n" in deck
+    assert re.search(rf"^tran \S+ {ramp + settle:g} ", deck, re.M)
+    assert deck.index("\nop\n") < deck.index("\ntran ")
+    for name in ("vz_error_v", "out_error_v"):
+        assert deck.count(f'echo "{name} = ') == 1
+        assert re.search(rf"^let {name.removesuffix('_v')} = abs\(", deck, re.M)
+
+
+def test_integrator_starts_up_at_the_fast_corner(tmp_path):
+    log = benches.run_alone("startup", "fast", tmp_path, ibias=1.8e-6)
+    found = spice.figures(log, ["vz_error_v", "out_error_v", "vz_end_v", "vcm_end_v"])
+    assert 0 <= found["vz_error_v"] < 1e-3 and 0 <= found["out_error_v"] < 1e-3
+    assert found["vz_end_v"] > 1 and found["vcm_end_v"] == pytest.approx(spice.corners()["fast"].vdd / 2, abs=1e-6)
+
+
+STARTUP_LOG = "vz_end_v = 1.5243\nout_end_v = 0.98994\nvcm_end_v = 0.99\nvz_error_v = 2.05542e-07\nout_error_v = 2.71357e-08\ntrim_code = 5\n"
+
+
+def test_startup_log_reads_in_one_format():
+    lines = benches.figure_lines(STARTUP_LOG, benches.printed_names(benches.render("startup")))
+    assert lines[3:5] == ["vz_error_v           =  2.05542e-07 V", "out_error_v          =  2.71357e-08 V"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vz_error_v = 2.05542e-07\n", ""),
+    ("out_error_v = 2.71357e-08\n", ""),
+    ("vz_error_v = 2.05542e-07\n", "vz_error_v = 2.05542e-07\nvz_error_v = 2.05542e-07\n"),
+    ("out_error_v = 2.71357e-08\n", "out_error_v = 2.71.357e-08\n"),
+    ("vz_error_v = 2.05542e-07\n", "vz_error_v = nan\n"),
+    ("vz_error_v = 2.05542e-07\n", "vz_error_v = 1e999\n"),
+    ("out_error_v = 2.71357e-08\n", "out_error_v = 2.7e-08 V\n"),
+], ids=["missing", "other missing", "twice", "garbled", "not a number", "infinite", "trailing word"])
+def test_a_bad_startup_figure_fails(old, new):
+    assert old in STARTUP_LOG
+    with pytest.raises(benches.BenchError):
+        benches.figure_lines(STARTUP_LOG.replace(old, new), benches.printed_names(benches.render("startup")))
+
+
+# OWN ROWS
+CONFIG = spice.ROOT / "signoff" / "integrator.toml"
+SWING = {"out_offset": [-0.45, 0.45], "ibias": 1.2e-6}
+ROWS_OWN = {
+    "phase_margin_mismatch": {"figure": "mismatch.pm_deg", "min": 55, "unit": "deg", "samples": 40,
+                              "corners": ["slow", "fast"], "at": {"ibias": [1.2e-6, 1.8e-6]}},
+    "phase_margin_reset_mismatch": {"figure": "mismatch.reset_pm_deg", "min": 55, "unit": "deg", "samples": 40,
+                                    "corners": ["slow", "fast"], "at": {"ibias": [1.2e-6, 1.8e-6]}},
+    "dc_gain_output_swing": {"figure": "loop.dc_gain_db", "min": 60, "unit": "dB", "at": SWING},
+    "unity_gain_frequency_output_swing": {"figure": "loop.ugf_hz", "min": 3.2e6, "unit": "Hz", "at": SWING},
+    "phase_margin_output_swing": {"figure": "loop.pm_deg", "min": 55, "unit": "deg",
+                                  "at": {"out_offset": [-0.45, 0.45], "ibias": [1.2e-6, 1.5e-6, 1.8e-6]}},
+    "replica_startup": {"figure": "startup.vz_error_v", "max": 1e-3, "unit": "V"},
+    "startup_output": {"figure": "startup.out_error_v", "max": 1e-3, "unit": "V"},
+}
+# the specification's row whose limit each own row repeats
+SPEC_LIMIT = {"pm_deg": "phase_margin", "reset_pm_deg": "phase_margin", "dc_gain_db": "dc_gain", "ugf_hz": "unity_gain_frequency"}
+
+
+@pytest.fixture(scope="module")
+def config():
+    return tomllib.loads(CONFIG.read_text())
+
+
+@pytest.mark.parametrize("name", ROWS_OWN)
+def test_own_row_has_its_limits_corners_and_samples(config, name):
+    rows = [row for row in config["spec"] if row["name"] == name]
+    assert len(rows) == 1
+    row, wanted = rows[0], ROWS_OWN[name]
+    keys = set(row) - {"name", "about", "reason"}
+    assert keys == set(wanted) and all(row[key] == wanted[key] for key in wanted)
+    assert "statistic" not in row and bool(row.get("reason")) == ("corners" in row)
+
+    bench, figure = row["figure"].split(".")
+    decks = {entry["name"]: entry["deck"] for entry in config["bench"]}
+    assert decks[bench] == f"build/benches/{bench}.sp"
+    deck = benches.render(bench)
+    assert figure in benches.printed_names(deck)
+    for parameter in row.get("at", {}):
+        assert f".param {parameter}=" in deck
+    if figure in SPEC_LIMIT:
+        assert row["min"] == spice.spec_row(SPEC_LIMIT[figure])["min"]
+
+
+def test_signoff_runs_every_bench_from_the_build(config):
+    assert {entry["name"]: entry["deck"] for entry in config["bench"]} == {
+        name: f"build/benches/{name}.sp" for name in benches.BENCHES}
 
 
 # INTEGRATOR TABLE
@@ -143,15 +300,11 @@ def test_an_empty_or_partial_table_is_refused(tmp_path, table):
 
 
 # UNITS
-def printed_names(deck):
-    names = re.findall(r'^echo "(\w+) = ', deck, re.M)
-    return names + re.findall(r"^meas \w+ (\w+) ", deck, re.M)
-
-
 @pytest.mark.parametrize("name", benches.BENCHES)
 def test_every_printed_figure_has_a_unit(name):
-    deck = benches.render(name, probes=[benches.M6_CURRENT] if name == "step" else [])
-    names = printed_names(deck)
+    deck = benches.render(name, probes=benches.step_probes() if name == "step" else [])
+    names = benches.printed_names(deck)
+    assert len(set(names)) == len(names)
     assert len(names) == len([line for line in deck.splitlines() if line.startswith(("echo ", "meas "))])
     for figure in names:
         assert benches.unit(figure)
@@ -170,12 +323,12 @@ def test_a_figure_with_no_unit_is_refused(name):
     with pytest.raises(benches.BenchError, match="has no unit"):
         benches.unit(name)
     with pytest.raises(benches.BenchError):
-        benches.figure_lines(f"idd_a = 1.2e-05\n{name} = 3\n")
+        benches.figure_lines(f"idd_a = 1.2e-05\n{name} = 3\n", ["idd_a", name])
 
 
 def test_figures_print_in_one_format():
     log = "ugf_hz              =  3.543108e+06\npm_deg = 74.7605\nugf_gap = 3.89489E-05\nout_min_v = 0.1 at= 2e-06\n"
-    assert benches.figure_lines(log) == [
+    assert benches.figure_lines(log, ["ugf_hz", "pm_deg", "ugf_gap", "out_min_v"]) == [
         "ugf_hz               =  3.54311e+06 Hz",
         "pm_deg               =  7.47605e+01 deg",
         "ugf_gap              =  3.89489e-05 1",

@@ -18,8 +18,11 @@ from lualoopcells.sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 
 NFET = "sky130::sky130_fd_pr__nfet_01v8"
 ROOT = Path(__file__).resolve().parents[1]
+# the look-ups and the corner run render their own decks, never the build
+OWN_RUNS = {"benches/corners.sp.j2"}
 BUILT_TEMPLATES = sorted(path.relative_to(schematic.TEMPLATES).as_posix() for path in schematic.TEMPLATES.rglob("*.j2")
-                         if "lookup" not in path.relative_to(schematic.TEMPLATES).parts)
+                         if "lookup" not in path.relative_to(schematic.TEMPLATES).parts
+                         and path.relative_to(schematic.TEMPLATES).as_posix() not in OWN_RUNS)
 
 
 def files_under(folder):

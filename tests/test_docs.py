@@ -1,3 +1,4 @@
+import ast
 import difflib
 import importlib.util
 import json
@@ -25,6 +26,7 @@ from lualoopcells.sizing import passives
 from lualoopcells.sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from lualoopcells.sizing.switches import RESET_SWITCH, TRIM_SWITCH
 from lualoopcells.spice import SpiceError, spec_row
+from lualoopcells.spice import corners as specification_corners
 
 # MODEL NOTE
 MODEL_NOTE = Path(__file__).resolve().parents[1] / "doc" / "model.md"
@@ -379,15 +381,21 @@ def test_readme_kit_limits():
 
 def test_readme_schematic_cells_follow_their_records(loop):
     ota = json.loads((ROOT / "lualoopcells" / "sizing" / "ota.json").read_text())
-    load, cc = ota["load"], ota["cc"]
+    load, cc, nulling = ota["load"], ota["cc"], ota["nulling"]
     assert cc["unit_w"] == cc["unit_l"], "the README quotes a square Cc unit"
     assert RESET_SWITCH["fingers"] == 1, "the README quotes a one-finger reset switch"
     table = passives.integrator_values(loop)
     text = readme_flat()
 
-    assert (f"({load['unit_w']:g}/{load['l']:g} um units, {load['units']['M3']}, {load['units']['M4']} and "
-            f"{load['units']['M6']}), Cc of {NUMBER_WORDS[cc['units']]} {cc['unit_w']:g} um MiM units and Rz of "
-            f"{ota['rz']['ohms'] / 1e3:g} kohm res_xhigh_po") in text
+    units = load["units"]
+    assert (f"the PMOS load M3/M4, second stage M6, replica M11 and feed M12 ({load['unit_w']:g}/{load['l']:g} um "
+            f"units, {units['M3']}, {units['M4']}, {units['M6']}, {units['M11']} and {units['M12']}), Cc of "
+            f"{NUMBER_WORDS[cc['units']]} {cc['unit_w']:g} um MiM units, and the nulling device Mz "
+            f"({NUMBER_WORDS[nulling['units']['MZ']]} {nulling['model'].removeprefix('sky130_fd_pr__')} units of "
+            f"{nulling['unit_w']:g}/{nulling['l']:g} um in triode) with its gate diode M10 "
+            f"({NUMBER_WORDS[nulling['units']['M10']]} unit) and the replica's sink M9 ({ota['sink']['units']} units "
+            f"of {CURRENT_MIRROR['unit_w']:g}/{CURRENT_MIRROR['l']:g} um)") in text
+    assert nulling["units"]["M10"] == 1, "the README quotes one unit of M10"
     assert f"one nfet_01v8, {RESET_SWITCH['w']:g}/{RESET_SWITCH['l']:g} um" in text
     assert (f"one nfet_01v8 of {TRIM_SWITCH['w']:g}/{TRIM_SWITCH['l']:g} um in "
             f"{NUMBER_WORDS[TRIM_SWITCH['fingers']]} fingers") in text
@@ -737,7 +745,8 @@ def test_opamp_note_device_table_follows_the_records():
     from lualoopcells.sizing.opamp.record import load_record
 
     record = load_record()
-    load, cc, rz = record["load"], record["cc"], record["rz"]
+    load, cc, nulling = record["load"], record["cc"], record["nulling"]
+    model = nulling["model"].removeprefix("sky130_fd_pr__")
     unit, mirror = f"{CURRENT_MIRROR['unit_w']:g}/{CURRENT_MIRROR['l']:g} um", CURRENT_MIRROR["units"]
     text = OPAMP_NOTE.read_text()
     for line in (
@@ -750,10 +759,20 @@ def test_opamp_note_device_table_follows_the_records():
         f"| M8 | bias diode | {mirror['M8']} units of {unit} | `current_mirror` |",
         f"| Cc | Miller capacitor | {cc['units']} cap_mim_m3_1 of {cc['unit_w']:g} x {cc['unit_l']:g} um, "
         f"{cc_farads(record) * 1e12:.3f} pF | ota.json |",
-        f"| Rz | nulling resistor | res_xhigh_po_0p69, {rz['ohms'] / 1e3:g} kohm, L = {rz['length']:g} um | ota.json |",
+        f"| M11 | PMOS replica of M6 | {load['units']['M11']} units of {load['unit_w']:g}/{load['l']:g} um | ota.json |",
+        f"| M12 | PMOS feed of M10 | {load['units']['M12']} units of {load['unit_w']:g}/{load['l']:g} um | ota.json |",
+        f"| Mz | nulling device in triode, Rz = 1/gds | {nulling['units']['MZ']} {model} units of "
+        f"{nulling['unit_w']:g}/{nulling['l']:g} um | ota.json |",
+        f"| M10 | diode that sets Mz's gate | {nulling['units']['M10']} {model} "
+        f"unit{'s' if nulling['units']['M10'] > 1 else ''} of {nulling['unit_w']:g}/{nulling['l']:g} um | ota.json |",
+        f"| M9 | replica sink | {record['sink']['units']} units of {unit} | ota.json |",
     ):
         assert line in text, f"the op-amp note lacks the row {line}"
+    ratio = load["units"]["M6"] / load["units"]["M4"]
+    assert ratio == 2 * mirror["M7"] / mirror["M5"]
     says(OPAMP_NOTE,
+         f"M6 has {ratio:g} times M4's units and carries {ratio:g} times its current, because M7 sinks "
+         f"{mirror['M7'] / mirror['M5']:g} times the tail",
          f"moved from 3, 12 and 28 to {mirror['M8']}, {mirror['M5']} and {mirror['M7']} for this sizing",
          f"The tail is {mirror['M5'] / mirror['M8']:g} ibias and the sink {mirror['M7'] / mirror['M8']:g} ibias",
          f"{load['units']['M3']} units of {load['unit_w']:g}/{load['l']:g} um leave",
@@ -764,7 +783,7 @@ def test_opamp_note_bias_and_load():
     from lualoopcells.sizing.opamp.rules import IBIAS, IBIAS_TOLERANCE
 
     says(OPAMP_NOTE, f"ibias is {IBIAS * 1e6:g} uA +/-{IBIAS_TOLERANCE * 100:g}%",
-         f"sized at {LOW} uA and the supply current at {HIGH} uA",
+         f"sized at {LOW} uA, the phase margin and Mz at {LOW} and {HIGH} uA, and the supply current at {HIGH} uA",
          f"and {passives.WIRING_C * 1e12:g} pF of wiring", f"R1 at its nominal {passives.R1 / 1e6:g} Mohm",
          f"two periods of the {FS_HZ / 1e3:g} kHz clock", f"with ibias {LOW}, {NOMINAL} and {HIGH} uA")
     least_ugf = row("Least over corners and biases", Figure="UGF")
@@ -780,7 +799,8 @@ def test_opamp_note_choices():
     assert len(needs) == 1, "the sink's need differs by corner"
     slow, fast = row("Hand figures by corner", "slow"), row("Hand figures by corner", "fast")
     noise, offset, sink = (sizing_check(start) for start in ("1 input noise", "3 |systematic", "5 M7 sink"))
-    cc = cc_farads(load_record()) * 1e12
+    record = load_record()
+    cc = cc_farads(record) * 1e12
     says(OPAMP_NOTE,
          f"the sink needs only {needs.pop()} uA",
          f"the supply bench draws {extreme('Supply current', 'Bench (uA)', highest=True)['Bench (uA)']} uA at most",
@@ -791,9 +811,33 @@ def test_opamp_note_choices():
          f"|systematic| + 2.3 sigma at {offset['Worst figure']} against {offset['Limit']} at the {offset['Corner']} corner",
          f"{slow['Output load (pF)']} pF in all at the slow corner, against Cc of {cc:.3f} pF",
          f"about {1 + float(slow['Output load (pF)']) / cc:.1f}/gm6",
-         f"Rz gm6 is {slow['Rz gm6']} at the slow corner and {fast['Rz gm6']} at the fast corner")
+         f"{NUMBER_WORDS[record['nulling']['units']['MZ']].capitalize()} units of Mz put Rz gm6 at {slow['Rz gm6']} "
+         f"at the slow corner and {fast['Rz gm6']} at the fast corner")
     assert all(abs(value(item["Systematic offset (mV)"])) < 0.1 for item in hand)
     says(OPAMP_NOTE, "the hand sizing puts the systematic offset under 0.1 mV at every corner")
+
+
+PREVIOUS_M7 = 20                # M7's units with the resistor Rz, before the nulling device
+
+
+def test_opamp_note_compensation_choices():
+    from lualoopcells.sizing.opamp.record import load_record
+
+    record = load_record()
+    mirror, units, cc = CURRENT_MIRROR["units"], record["load"]["units"], record["cc"]
+    model = record["nulling"]["model"].removeprefix("sky130_fd_pr__")
+    supply = row("Supply current", "fast")["Bench (uA)"]
+    m9 = record["sink"]["units"] / mirror["M8"]
+    m7 = (mirror["M7"] - PREVIOUS_M7) / mirror["M8"]
+    assert m7 == int(m7) and units["M6"] == mirror["M7"]
+    before = value(supply) - (m9 + m7) * float(HIGH)
+    says(OPAMP_NOTE,
+         f"so Mz and M10 are {model}",
+         f"M6 and M7 of {units['M6']} units with {NUMBER_WORDS[cc['units']]} Cc units of {cc['unit_w']:g} um met both",
+         f"M7 went from {PREVIOUS_M7} to {mirror['M7']} units",
+         f"The supply current at the fast corner, {specification_corners()['fast'].vdd:g} V and ibias {HIGH} uA is "
+         f"{supply} uA, against {before:.2f} uA with the resistor",
+         f"M9 adds {m9:g} ibias and M7 {NUMBER_WORDS[int(m7)]} more ibias")
 
 
 def test_opamp_note_hand_against_bench():
@@ -805,7 +849,7 @@ def test_opamp_note_hand_against_bench():
     (corner, ibias), _ = opamp_figures.worst(gaps, highest=True)
     widest = row("Loop", corner, ibias)
     says(OPAMP_NOTE,
-         f"At {LOW} uA it reads the UGF {min(at_low) * 100:.1f}% to {max(at_low) * 100:.1f}% low",
+         f"At {LOW} uA the hand model reads the UGF {min(at_low) * 100:.1f}% to {max(at_low) * 100:.1f}% low",
          f"The widest gap is at the {corner} corner with ibias {ibias} uA, where the hand model gives "
          f"{widest['UGF, hand (MHz)']} MHz and {widest['Phase margin, hand (deg)']} deg against "
          f"{widest['UGF, bench (MHz)']} MHz and {widest['Phase margin, bench (deg)']} deg on the bench")
@@ -827,17 +871,17 @@ def test_opamp_note_worst_margins():
 
 
 def test_opamp_note_noise():
-    from lualoopcells.sizing.opamp.hand import cc_farads
-    from lualoopcells.sizing.opamp.record import load_record
-
-    record = load_record()
-    impedance = 1 / (2 * math.pi * opamp_figures.benches.BAND[1] * cc_farads(record))
-    assert impedance > 1000 * record["rz"]["ohms"]
+    top = opamp_figures.benches.BAND[1]
+    cc = {item["Corner"]: value(item["Cc at the corner (pF)"]) * 1e-12 for item in figures("Hand figures by corner")}
+    ratios = [1 / (2 * math.pi * top * cc[item["Corner"]]) / (value(item["Rz (kohm)"]) * 1e3)
+              for item in figures("Replica")]
+    assert len(ratios) == 2 * len(cc)
     worst = extreme("Noise", "Total (uV)", highest=True, ibias=NOMINAL)
     nfet, pfet = row("Kit", Device="M1"), row("Kit", Device="M3")
     stretch = [spec_row(name, LIMITS)["max"] * 1e6 for name in ("input_noise_9uv", "input_noise_1uv")]
     says(OPAMP_NOTE,
-         f"whose impedance at {opamp_figures.benches.BAND[1] / 1e3:g} kHz is over 1000 times Rz's",
+         f"whose impedance at {top / 1e3:g} kHz is at least {math.floor(min(ratios) / 10) * 10} times Rz at every "
+         f"corner and bias",
          f"At {NOMINAL} uA the bench gives {worst['Total (uV)']} uV at the {worst['Corner']} corner, its worst, against "
          f"the input_noise row's {spec_row('input_noise', LIMITS)['max'] * 1e6:g} uV",
          f"against {stretch[0]:g} uV and {stretch[1]:g} uV",
@@ -850,20 +894,34 @@ def test_opamp_note_step():
     least = extreme("Step", "M6 least (uA)")
     at_rest = row("Devices", least["Corner"], Device="M6")[f"Id at {LOW} uA (uA)"]
     settling = spec_row("step_settling_low_bias", CONFIG)
+    overdrive, margin = (extreme("Step", column) for column in ("Mz overdrive least (V)",
+                                                                "Mz margin to saturation least (V)"))
+    assert overdrive["Corner"] == margin["Corner"]
+    assert all(value(item["Mz margin to saturation least (V)"]) > 0 for item in figures("Step"))
     assert settling["max"] == 1e-3
     says(OPAMP_NOTE,
          f"with {least['M6 least (uA)']} uA left at the {least['Corner']} corner against {at_rest} uA at rest in the hand sizing",
+         "Mz stays in triode through the step and both pulses at every corner",
+         f"Its least overdrive is {overdrive['Mz overdrive least (V)']} V and its least margin to saturation "
+         f"{margin['Mz margin to saturation least (V)']} V, both at the {margin['Corner']} corner",
          "holds the settling error at 1e-3 or less")
 
 
 def test_opamp_note_follows_the_decks():
     loop, noise, table = opamp_figures.benches.render("loop"), opamp_figures.benches.render("noise"), opamp_figures.benches.values()
-    assert "Lop out sum 1e12" in loop and "meas ac dc_gain_db find copy_db at=1" in loop
+    assert "Lop out held 1e12" in loop and "Vhold held sum dc {out_offset}" in loop
+    assert "Vholdcopy fedin fed dc {-out_offset}" in loop and "meas ac dc_gain_db find copy_db at=1" in loop
+    swings = {tuple(spec_row(name, CONFIG)["at"]["out_offset"]) for name in
+              ("dc_gain_output_swing", "unity_gain_frequency_output_swing", "phase_margin_output_swing")}
+    assert len(swings) == 1
     assert "dc vin 0 0.01 0.01" in noise
     assert table["tau"] == pytest.approx(table["ts"] / 10)
     assert table["times"]["ramp_end"] - table["times"]["ramp"] == pytest.approx(2 * table["ts"])
     assert table["dac_peak"] == pytest.approx(10 * passives.VREF / passives.R1)
-    says(OPAMP_NOTE, "A 1e12 H inductor across C1", "reads its loop gain at 1 Hz", "from a 10 mV step of `vin`",
+    low, high = swings.pop()
+    says(OPAMP_NOTE, "A 1e12 H inductor in series with a dc source runs across C1",
+         "the source holds the output at vcm + out_offset", f"the output-swing rows set it to {low:g} and {high:g} V",
+         "R1 from the inverting input to vin", "reads its loop gain at 1 Hz", "from a 10 mV step of `vin`",
          "applies vcm + Vref/2 to `vin` for two periods", "(10 Vref/R1) and a mean lifetime of Ts/10")
 
 
@@ -907,23 +965,194 @@ def test_notes_say_where_the_methods_rows_run():
     says(REVIEW, "hold the two together at the nominal bias")
 
 
-AIMS = (("DC gain of 66 dB or more", "DC gain", 66), ("UGF of 3.5 MHz or more", "UGF", 3.5),
-        ("phase margin of 60 deg or more", "phase margin", 60))
+# COMPENSATION OVER THE CORNERS
+CORNERS_NOTE = ROOT / "doc" / "corners.md"
+SIZING_TESTS = ROOT / "tests" / "test_opamp_sizing.py"
+FIGURE_UNIT = re.compile(r"^(.+) \((.+)\)$")
+AIMS = {"Phase margin": "phase margin", "Unity-gain frequency": "UGF", "DC gain": "DC gain"}
+SIGNOFF_ROWS = ("dc_gain_output_swing", "unity_gain_frequency_output_swing", "phase_margin_output_swing",
+                "phase_margin_mismatch", "phase_margin_reset_mismatch", "replica_startup", "startup_output")
+MISMATCH_ROWS = ("phase_margin_mismatch", "phase_margin_reset_mismatch")
+
+
+def corner_worst():
+    """The worst figures of the note "Loop figures over the corners", by figure, with the unit apart."""
+    found = {}
+    for item in opamp_figures.read_table(CORNERS_NOTE.read_text(), "Worst figures"):
+        match = FIGURE_UNIT.match(item["Figure"])
+        assert match, f"unparsed figure {item['Figure']!r}"
+        found[match[1]] = dict(item, unit=match[2])
+    assert set(found) == set(AIMS), sorted(found)
+    return found
+
+
+def corner_points():
+    """Points and output levels of the corner run."""
+    from lualoopcells import corners
+
+    return len(specification_corners()) * len(corners.PASSIVES) ** 2 * len(corners.BIASES), len(corners.OFFSETS)
+
+
+def overdrive_trials():
+    """The trial records with the checks each fails and its least overdrive, as the sizing tests hold them."""
+    tree = ast.parse(SIZING_TESTS.read_text())
+    found = [node.value for node in tree.body if isinstance(node, ast.Assign)
+             and any(isinstance(target, ast.Name) and target.id == "TRIALS" for target in node.targets)]
+    assert len(found) == 1, f"{SIZING_TESTS.name} assigns TRIALS {len(found)} times"
+    trials = ast.literal_eval(found[0])
+    assert trials and all(len(item) == 3 for item in trials.values())
+    return {name: (failing, least) for name, (_, failing, least) in trials.items()}
+
+
+def spoken_list(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def limit_text(item):
+    scale, unit = {"Hz": (1e-6, "MHz"), "V": (1e3, "mV")}.get(item["unit"], (1, item["unit"]))
+    bound, words = (item["min"], "or more") if "min" in item else (item["max"], "or less")
+    return f"{bound * scale:g} {unit} {words}"
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("| DC gain (dB) |", "| DC gain dB |", AssertionError),
+    ("## Worst figures", "## Worst", opamp_figures.FiguresError),
+    ("| Phase margin (deg) |", "| Phase margin (deg) | 1 |", opamp_figures.FiguresError),
+], ids=["garbled figure", "missing section", "ragged row"])
+def test_corner_reading_refuses_a_bad_note(monkeypatch, tmp_path, old, new, error):
+    text = CORNERS_NOTE.read_text()
+    assert old in text
+    bad = tmp_path / "corners.md"
+    bad.write_text(text.replace(old, new, 1))
+    monkeypatch.setattr(sys.modules[__name__], "CORNERS_NOTE", bad)
+    with pytest.raises(error):
+        corner_worst()
 
 
 def test_opamp_note_aims():
+    from lualoopcells.sizing.opamp.rules import OVERDRIVE_AIM
+
+    points, levels = corner_points()
     text = OPAMP_NOTE.read_text()
-    for aim, figure, least in AIMS:
-        found = row("Least over corners and biases", Figure=figure)
-        met = "yes" if value(found["Least"]) >= least else "no"
-        line = f"| {aim} | {found['Least']} ({found['Corner']}, {found['ibias (uA)']} uA) | {met} |"
+    for name, item in corner_worst().items():
+        met = "yes" if float(item["Worst"]) >= float(item["Aim"]) else "no"
+        line = (f"| {AIMS[name]} of {item['Aim']} {item['unit']} or more over the {points} points and "
+                f"{NUMBER_WORDS[levels]} output levels | {item['Worst']} {item['unit']} | {met} |")
         assert line in text, f"the aims table lacks {line}"
+
+    least = extreme("Replica", "Mz overdrive (V)")
+    trials = overdrive_trials()
+    assert value(least["Mz overdrive (V)"]) < OVERDRIVE_AIM
+    assert all(overdrive < OVERDRIVE_AIM for _, overdrive in trials.values())
+    line = (f"| Mz overdrive near {OVERDRIVE_AIM:g} V at every corner | {least['Mz overdrive (V)']} V at least "
+            f"({least['Corner']}, {least['ibias (uA)']} uA), "
+            f"{spoken_list([f'{overdrive:.3f}' for _, overdrive in trials.values()])} V in the trials | no |")
+    assert line in text, f"the aims table lacks {line}"
+
     supply = row("Supply current", "fast")["Bench (uA)"]
-    over = value(supply) - 15
-    assert over > 0
-    assert (f"| supply current of 15 uA or less at the fast corner, 1.98 V and ibias {HIGH} uA | {supply} uA | "
-            f"no, {over:.2f} uA over |") in text
-    says(OPAMP_NOTE, f"The supply aim is missed by {over / 15 * 100:.1f}%")
+    line = (f"| least supply current at the fast corner, {specification_corners()['fast'].vdd:g} V and ibias {HIGH} uA "
+            f"| {supply} uA | least of the sizes tried |")
+    assert line in text, f"the aims table lacks {line}"
+    says(OPAMP_NOTE, "The overdrive aim is missed")
+
+
+def test_opamp_note_replica_currents():
+    from lualoopcells.sizing.opamp.record import load_record
+
+    record = load_record()
+    units, mirror = record["load"]["units"], CURRENT_MIRROR["units"]
+    feed = units["M12"] * mirror["M5"] / (2 * units["M3"]) / mirror["M8"]
+    sink = record["sink"]["units"] / mirror["M8"]
+    assert sink - feed == pytest.approx(units["M11"] * mirror["M7"] / units["M6"] / mirror["M8"])
+    says(OPAMP_NOTE, f"feeds M10 with {feed:g} ibias", f"sinks {sink:g} ibias from `rep`",
+         f"leaves M11 the {sink - feed:g} ibias of M6's density (check 6)")
+
+
+def test_opamp_note_replica_ranges():
+    text = OPAMP_NOTE.read_text()
+    columns = [column for column in figures("Replica")[0] if column not in ("Corner", "ibias (uA)")]
+    assert len(columns) == 8
+    for column in columns:
+        least, greatest = extreme("Replica", column), extreme("Replica", column, highest=True)
+        line = (f"| {column} | {least[column]} | {least['Corner']}, {least['ibias (uA)']} uA | {greatest[column]} | "
+                f"{greatest['Corner']}, {greatest['ibias (uA)']} uA |")
+        assert line in text, f"the op-amp note lacks the replica row {line}"
+
+
+def test_opamp_note_overdrive_and_trials():
+    from lualoopcells.sizing.opamp.rules import OVERDRIVE_AIM, OVERDRIVE_SIGMAS
+
+    column = "Mz overdrive (V)"
+    least, greatest = extreme("Replica", column), extreme("Replica", column, highest=True)
+    checked = [sizing_check(start) for start in ("6 M11", "7 replica tracking", "8 Mz overdrive", "9 feed headroom",
+                                                 "9 sink headroom")]
+    assert all(item["Result"] == "PASS" for item in checked)
+    assert checked[2]["Limit"] == f"{OVERDRIVE_SIGMAS:g} sigma"
+    trials = overdrive_trials()
+    says(OPAMP_NOTE,
+         f"The plan asks for an overdrive near {OVERDRIVE_AIM:g} V at every corner",
+         f"The overdrive spreads about {value(greatest[column]) / value(least[column]):.1f} times",
+         f"holds Mz {OVERDRIVE_SIGMAS:g} sigmas of its gate-drive error or more above threshold (check 8)",
+         f"prints the least overdrive against the {OVERDRIVE_AIM:g} V aim",
+         f"{NUMBER_WORDS[len(trials)].capitalize()} trial records in tests/cases/opamp",
+         f"Every trial fails a check at the slow corner with ibias {HIGH} uA")
+
+    text = OPAMP_NOTE.read_text()
+    assert (f"| Trial | Change | Least overdrive, {least['Corner']} corner, {least['ibias (uA)']} uA | Checks failed |"
+            in text)
+    rows = markdown_rows(text, "| Trial | Change |")
+    assert [cells[0] for cells in rows] == list(trials)
+    for cells in rows:
+        failing, overdrive = trials[cells[0]]
+        assert (CASES.parent / "opamp" / cells[0]).is_file()
+        assert cells[2] == f"{overdrive:.3f} V" and cells[3] == ", ".join(failing), cells
+
+
+def test_opamp_note_quotes_the_corner_note():
+    points, levels = corner_points()
+    text = OPAMP_NOTE.read_text()
+    worst = corner_worst()
+    assert {item["Result"] for item in worst.values()} == {"passes"}
+    for name, item in worst.items():
+        line = (f"| {name} | {item['Worst']} {item['unit']} | {item['Where']} | {item['Output']} | "
+                f"{item['Limit']} {item['unit']} |")
+        assert line in text, f"the op-amp note lacks the corner row {line}"
+    says(OPAMP_NOTE, f"its unity-feedback copy at {points} points",
+         f"with ibias at {LOW}, {NOMINAL} and {HIGH} uA", "(Worst figures)")
+    assert NUMBER_WORDS[levels] == "three"
+
+
+def test_opamp_note_signoff_rows():
+    from lualoopcells.benches import STARTUP
+
+    rows = markdown_rows(OPAMP_NOTE.read_text(), "| Row | Worst | Where | Limit |")
+    assert [cells[0] for cells in rows] == [f"`{name}`" for name in SIGNOFF_ROWS]
+    for cells in rows:
+        item = spec_row(cells[0].strip("`"), CONFIG)
+        assert cells[3] == limit_text(item), cells
+        if "samples" in item:
+            assert re.search(rf"sample \d+ of {item['samples']}$", cells[2]), cells
+
+    mismatch = [spec_row(name, CONFIG) for name in MISMATCH_ROWS]
+    assert {item["samples"] for item in mismatch} == {40} and {item["min"] for item in mismatch} == {55}
+    assert all(item["corners"] == ["slow", "fast"] for item in mismatch)
+    assert all([opamp_figures.microamps(ibias) for ibias in item["at"]["ibias"]] == [LOW, HIGH] for item in mismatch)
+    fault = {item["name"]: item for item in tomllib.loads(CONFIG.read_text())["fault"]}["tail_half"]
+    assert fault["fails"] == "spec:phase_margin/schematic"
+    says(OPAMP_NOTE,
+         f"the phase margin of each of 40 mismatch samples at the slow and fast corners with ibias {LOW} and {HIGH} uA",
+         f"The rows `{MISMATCH_ROWS[0]}` and `{MISMATCH_ROWS[1]}` run 40 samples at the slow and fast corners with "
+         f"ibias {LOW} and {HIGH} uA and ask every sample for 55 deg or more",
+         f"ramps vdd from zero in {STARTUP['ramp'] * 1e6:g} us", f"{STARTUP['settle'] * 1e6:g} us later",
+         "so the phase_margin row catches it")
+
+
+def test_opamp_note_sizing_checks_by_number():
+    numbers = sorted({item["Check"].split()[0] for item in figures("Sizing checks") if item["Check"][0].isdigit()})
+    assert numbers == [str(number) for number in range(1, 10)]
+    lines = [line for line in OPAMP_NOTE.read_text().split("## Sizing checks", 1)[1].split("\n## ", 1)[0].splitlines()
+             if line.startswith("| ") and line[2].isdigit()]
+    assert sorted({line.split()[1] for line in lines}) == numbers
 
 
 # DESIGN REVIEW
@@ -993,16 +1222,67 @@ def test_review_sizing_figures():
         "1 input noise", "1 hand gate noise", "2 pair headroom", "3 |systematic", "4 phase margin", "loaded UGF",
         "supply current"))
     assert noise["Corner"] == headroom["Corner"] == "slow"
+    margin_corner, margin_bias = margin["Corner"].split(", ")
     says(REVIEW,
          f"holds the input total at {noise['Worst figure']} against {noise['Limit']} at the slow corner",
          f"at 10 Hz within {agreement['Limit']} in the command",
          f"the pair keeps {slow['Pair VDS (V)']} V at the slow corner, {typical['Pair VDS (V)']} V at the typical and "
          f"{fast['Pair VDS (V)']} V at the fast, with ibias {LOW} uA",
          f"abs(systematic) + 2.3 sigma is {offset['Worst figure']} at the slow corner",
-         f"check 4: {margin['Worst figure']} at the slow corner and ibias {LOW} uA with Rz at 0.88",
-         f"Rz is {slow['Rz gm6']}/gm6 there",
+         f"check 4: the hand phase margin with Rz = 1/gds of Mz at the slow and fast corners and ibias {LOW} and "
+         f"{HIGH} uA is {margin['Worst figure']} at worst ({margin_corner} corner, {margin_bias})",
+         f"Rz is {slow['Rz gm6']}/gm6 at the slow corner and {LOW} uA",
          f"checks the UGF at {LOW} uA ({ugf['Worst figure']} in the hand model at the slow corner) and the supply current at "
          f"{HIGH} uA ({supply['Worst figure']})")
+
+
+def test_review_compensation_findings():
+    from lualoopcells.sizing.opamp.record import load_record
+    from lualoopcells.sizing.opamp.rules import OVERDRIVE_AIM
+
+    nulling = load_record()["nulling"]
+    points, levels = corner_points()
+    worst = corner_worst()
+    dc, ugf, pm = worst["DC gain"], worst["Unity-gain frequency"], worst["Phase margin"]
+    tracking, overdrive, feed = (sizing_check(start) for start in ("7 replica tracking", "8 Mz overdrive",
+                                                                   "9 feed headroom"))
+    least = extreme("Replica", "Mz overdrive (V)")
+    rz_least, rz_greatest = extreme("Replica", "Rz gm6"), extreme("Replica", "Rz gm6", highest=True)
+    step_overdrive, step_margin = (extreme("Step", column) for column in ("Mz overdrive least (V)",
+                                                                          "Mz margin to saturation least (V)"))
+    assert overdrive["Corner"] == f"{least['Corner']}, ibias {least['ibias (uA)']} uA"
+    trials = overdrive_trials()
+    says(REVIEW,
+         f"Over the {points} points and {NUMBER_WORDS[levels]} output levels ``make corners`` gives worst figures of "
+         f"{dc['Worst']} dB ({dc['Where']}, {dc['Output']}), {ugf['Worst']} MHz ({ugf['Where']}, {ugf['Output']}) and "
+         f"{pm['Worst']} deg ({pm['Where']}, {pm['Output']}), against limits of {dc['Limit']} dB, {ugf['Limit']} MHz "
+         f"and {pm['Limit']} deg and aims of {dc['Aim']} dB, {ugf['Aim']} MHz and {pm['Aim']} deg",
+         f"``make corners`` puts its worst phase margin at {pm['Output']} as well",
+         f"Rz gm6 stays between {rz_least['Rz gm6']} and {rz_greatest['Rz gm6']} over the corners and both biases",
+         f"the replica is {tracking['Worst figure']} from the first stage's output at worst ({tracking['Corner']}) "
+         f"against {tracking['Limit']}",
+         f"the feed keeps {feed['Worst figure']} over vdsat at worst ({feed['Corner']}) against {feed['Limit']}",
+         f"with {step_overdrive['Mz overdrive least (V)']} V of overdrive and "
+         f"{step_margin['Mz margin to saturation least (V)']} V of margin to saturation at least",
+         f"check 8: {overdrive['Worst figure']} at worst ({overdrive['Corner']}) against {overdrive['Limit']}",
+         f"The overdrive there is {least['Mz overdrive (V)']} V, short of the plan's {OVERDRIVE_AIM:g} V",
+         f"The nulling resistor is Mz, {NUMBER_WORDS[nulling['units']['MZ']]} "
+         f"{nulling['model'].removeprefix('sky130_fd_pr__')} units of {nulling['unit_w']:g}/{nulling['l']:g} um in triode",
+         f"``make corners`` runs the loop bench at {points} points",
+         f"the three trials of ``test_overdrive_trial`` raise the least overdrive to "
+         f"{spoken_list([f'{value:.3f}' for _, value in trials.values()])} V but each fails a check")
+    assert len(trials) == 3
+
+    # the sign-off figures as the op-amp note gives them, each against its row's limit
+    quoted = {cells[0].strip("`"): cells for cells in markdown_rows(OPAMP_NOTE.read_text(), "| Row | Worst |")}
+    for name in SIGNOFF_ROWS[:3]:
+        cells = quoted[name]
+        says(REVIEW, f"``{name}``", f"{cells[1]} ({cells[2]}) against {limit_text(spec_row(name, CONFIG)).rsplit(' ', 2)[0]}")
+    first, second = (quoted[name] for name in MISMATCH_ROWS)
+    assert first[2] == second[2]
+    corner, bias, sample = first[2].split(", ")
+    says(REVIEW, f"give {first[1].split()[0]} and {second[1]} in their least sample, both at the {corner} corner with "
+                 f"{bias} in {sample}, against {spec_row(MISMATCH_ROWS[0], CONFIG)['min']:g} deg")
 
 
 POINTER = re.compile(r'"Op-amp figures" \(([^)]+)\)|\("Op-amp figures", ([^,)]+)')

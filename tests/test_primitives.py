@@ -62,10 +62,10 @@ def test_pair_record_sets_sizes():
 
 
 def test_mirror_record_sets_sizing_ratios():
-    # tail 2.5 ibias and sink 5 ibias, from the op-amp sizing
+    # tail 2.5 ibias and sink 6 ibias, from the op-amp sizing
     devices = {d.name: d for d in mirror_module.devices(CURRENT_MIRROR)}
     assert devices["M5"].w / devices["M8"].w == pytest.approx(2.5)
-    assert devices["M7"].w / devices["M8"].w == pytest.approx(5.0)
+    assert devices["M7"].w / devices["M8"].w == pytest.approx(6.0)
     assert len({d.w / d.nf for d in devices.values()}) == 1
     assert devices["M8"].drain == devices["M8"].gate == "g"
 

@@ -71,15 +71,52 @@ def test_trim_switches_carry_their_junctions(netlists):
 # OTA RECORD
 def test_ota_devices_follow_the_record(record):
     devices = {device.name: device for device in opamp_record.devices(record)}
-    assert devices["M6"].w / devices["M4"].w == record["load"]["units"]["M6"] / record["load"]["units"]["M4"]
+    assert devices["M6"].w / devices["M4"].w == pytest.approx(record["load"]["units"]["M6"] / record["load"]["units"]["M4"])
     assert (devices["M4"].drain, devices["M4"].gate) == ("first", "diode")
     assert all(device.source == device.body == "vdd" for device in devices.values())
 
 
-def test_ota_netlist_carries_cc_and_rz(record):
+def ota_line(text, name):
+    found = [line.split() for line in text.splitlines() if line.startswith(f"X{name} ")]
+    assert len(found) == 1, f"{len(found)} lines of X{name}"
+    words = [word for word in found[0][1:] if "=" not in word]
+    return words[:-1], words[-1], dict(word.split("=") for word in found[0] if "=" in word)
+
+
+def test_ota_netlist_carries_each_device_with_the_records_sizes(record):
     text = ota.netlist(record)
-    assert f"W=10.5 L=10.5 m={record['cc']['units']}" in text
-    assert f"L={record['rz']['length']:g}" in text
+    load, nulling, sink = record["load"], record["nulling"], record["sink"]
+    mirror = opamp_record.CURRENT_MIRROR
+    pfet = ("sky130_fd_pr__pfet_01v8", load["unit_w"], load["l"])
+    nfet = (nulling["model"], nulling["unit_w"], nulling["l"])
+    wanted = {
+        "M3": (["diode", "diode", "vdd", "vdd"], *pfet, load["units"]["M3"]),
+        "M4": (["first", "diode", "vdd", "vdd"], *pfet, load["units"]["M4"]),
+        "M6": (["out", "first", "vdd", "vdd"], *pfet, load["units"]["M6"]),
+        "M11": (["rep", "rep", "vdd", "vdd"], *pfet, load["units"]["M11"]),
+        "M12": (["vz", "diode", "vdd", "vdd"], *pfet, load["units"]["M12"]),
+        "MZ": (["first", "vz", "zero", "vss"], *nfet, nulling["units"]["MZ"]),
+        "M10": (["vz", "vz", "rep", "vss"], *nfet, nulling["units"]["M10"]),
+        "M9": (["rep", "ibias", "vss", "vss"], "sky130_fd_pr__nfet_01v8", mirror["unit_w"], mirror["l"], sink["units"]),
+    }
+    for name, (nets, model, unit_w, l, units) in wanted.items():
+        found_nets, found_model, values = ota_line(text, name)
+        assert (found_nets, found_model) == (nets, model), name
+        assert float(values["W"]) == pytest.approx(unit_w * units), name
+        assert float(values["L"]) == pytest.approx(l) and int(values["nf"]) == units, name
+    cc = record["cc"]
+    nets, model, values = ota_line(text, "CC")
+    assert (nets, model) == (["zero", "out"], "sky130_fd_pr__cap_mim_m3_1")
+    assert (float(values["W"]), float(values["L"]), int(values["m"])) == (cc["unit_w"], cc["unit_l"], cc["units"])
+    assert "res_xhigh_po" not in text and "XRZ" not in text
+
+
+def test_ota_netlist_follows_the_nulling_model(record):
+    record["nulling"]["model"] = "sky130_fd_pr__nfet_01v8"
+    record["nulling"]["units"]["MZ"] = 3
+    text = ota.netlist(record)
+    assert ota_line(text, "MZ")[1] == ota_line(text, "M10")[1] == "sky130_fd_pr__nfet_01v8"
+    assert int(ota_line(text, "MZ")[2]["nf"]) == 3
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -87,8 +124,17 @@ def test_ota_netlist_carries_cc_and_rz(record):
     (lambda r: r["load"]["units"].__setitem__("M4", 6), "as many units in M3 as in M4"),
     (lambda r: r["load"].__setitem__("unit_w", 0.415), "load.unit_w"),
     (lambda r: r["cc"].__setitem__("units", 0), "cc.units"),
-    (lambda r: r["rz"].__setitem__("length", 12.0), "does not give"),
-    (lambda r: r["rz"].__setitem__("ohms", "36k"), "rz.ohms"),
+    (lambda r: r["nulling"].__setitem__("model", "sky130_fd_pr__pfet_01v8"), "nulling.model must be one of"),
+    (lambda r: r["nulling"].__setitem__("model", "nokit_nfet"), "nulling.model must be one of"),
+    (lambda r: r["nulling"].__setitem__("unit_w", 0.41), "nulling.unit_w = 0.41 um is below the kit's minimum"),
+    (lambda r: r["nulling"].__setitem__("l", 0.14), "nulling.l = 0.14 um is below the kit's minimum"),
+    (lambda r: r["nulling"]["units"].pop("MZ"), "nulling.units: the sizing record is missing MZ"),
+    (lambda r: r["nulling"]["units"].__setitem__("M10", 0), "nulling.units.M10"),
+    (lambda r: r["nulling"].pop("units"), "nulling: the sizing record is missing units"),
+    (lambda r: r["load"]["units"].pop("M11"), "load.units: the sizing record is missing M11"),
+    (lambda r: r["sink"].__setitem__("units", 2.5), "sink.units"),
+    (lambda r: r.pop("sink"), "missing sink"),
+    (lambda r: r.__setitem__("rz", {"ohms": 36000.0, "length": 11.415}), "unknown fields rz"),
 ])
 def test_bad_ota_record_is_refused(record, damage, message):
     damage(record)
@@ -103,10 +149,6 @@ def test_garbled_ota_record_file_is_refused(tmp_path):
         opamp_record.load_record(path)
     with pytest.raises(RecordError, match="cannot read"):
         opamp_record.load_record(tmp_path / "missing.json")
-
-
-def test_committed_rz_length_is_the_kits(record):
-    assert record["rz"]["length"] == passives.length_for(record["rz"]["ohms"])
 
 
 # RESET SWITCH AND INTEGRATOR

@@ -1,51 +1,22 @@
 {% import "benches/measures.j2" as measure -%}
 {% import "benches/trim.j2" as trim_bank -%}
+{% import "benches/loop_circuit.j2" as circuit with context -%}
 * loop: the integrator's loop gain in integrate and reset modes, Tian probe at the op-amp output
 {{ header }}
 .param ibias={{ ibias }}
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcm vcm 0 {vdd/2}
-Vreset reset 0 0
+{{ circuit.sources() }}
 
-{{ trim_bank.drivers(trim) }}
+{{ circuit.integrator() }}
 
-* INTEGRATOR FROM ITS CELLS
-* vin sits at vcm. The inductor across C1 only sets the operating point.
-Ibias vdd bias {ibias}
-Xamp vcm gate amp bias vdd vss ota
-Vprobe out amp dc 0 ac 0
-Iprobe 0 out dc 0 ac 0
-Vprobegate gate sum dc 0 ac 0
-Iprobegate 0 gate dc 0 ac 0
-{{ trim_bank.bank("R1", "vcm", "sum", trim) }}
-XC1 sum out sky130_fd_pr__cap_mim_m3_1 W={{ "%g" | format(c1.unit_w) }} L={{ "%g" | format(c1.unit_l) }} m={{ c1.units }}
-Xreset out sum reset vss reset_switch
-Lop out sum 1e12
-
-* LOAD: R2 and Rff1 to vcm, wiring
-XR2 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
-XRff1 out vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
-Cwire out 0 {{ "%g" | format(wiring_c) }}
-
-* UNITY-FEEDBACK COPY FOR THE DC GAIN
-* Same loads as the integrator sees at dc, where C1 is open and R1 hangs from out to vin
-* through the closed tap.
-Ibiascopy vdd biascopy {ibias}
-Xcopy vcm fed ampcopy biascopy vdd vss ota
-Vprobecopy fed ampcopy dc 0 ac 0
-Iprobecopy 0 fed dc 0 ac 0
-{{ trim_bank.bank("R1copy", "vcm", "fed", trim) }}
-XR2copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
-XRff1copy fed vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
-Cwirecopy fed 0 {{ "%g" | format(wiring_c) }}
+{{ circuit.unity_copy() }}
 
 * OPEN-LOOP COPY FOR THE DC SLOPE
 * The unity-feedback copy with its loop opened at the inverting input, which a dc source drives.
 Ibiasopen vdd biasopen {ibias}
 Xopen vcm openin openout biasopen vdd vss ota
 Vopen openin vcm dc 0
-{{ trim_bank.bank("R1open", "vcm", "openout", trim) }}
+Vholdopen openr1 openout dc {-out_offset}
+{{ trim_bank.bank("R1open", "vcm", "openr1", trim) }}
 XR2open openout vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(r2_length) }} m=1
 XRff1open openout vcm vss sky130_fd_pr__res_xhigh_po_0p69 L={{ "%g" | format(rff1_length) }} m=1
 Cwireopen openout 0 {{ "%g" | format(wiring_c) }}
@@ -101,7 +72,7 @@ ac dec 40 1 1e9
 * The loop closes where the output meets the inverting input, which the unity-feedback copy
 * finds; the slope across a small step either side of that point is the dc gain.
 op
-let balance = v(fed)-v(vcm)
+let balance = v(fedin)-v(vcm)
 let below = balance-{{ "%g" | format(dc_step) }}
 let above = balance+{{ "%g" | format(dc_step) }}
 set below = "$&below"

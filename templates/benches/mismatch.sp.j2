@@ -7,6 +7,7 @@
 .csparam gain_min={gain_min_db}
 .csparam ugf_min={ugf_min_hz}
 .csparam offset_max={offset_max_v}
+.csparam supply={vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vcm vcm 0 {vdd/2}
@@ -63,6 +64,19 @@ let sample_pass = ($gain_db >= gain_min) & (ugf_hz >= ugf_min) & (abs($offset_v)
 echo "dc_gain_db = $gain_db"
 echo "offset_v = $offset_v"
 echo "sample_pass = $&sample_pass"
+
+* phase margin in reset mode
+* The switch closes across C1, so the op-amp drives its own input through it as at the start of
+* every conversion. The pass above leaves this margin to its own rows.
+alter vreset dc = $&supply
+alter iprobe acmag=0
+alter vprobe acmag=1
+ac dec 40 1e3 1e9
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1e3 1e9
+{{ measure.tian("closed", "ac5", "ac6", "vprobe", "out") }}
+{{ measure.falling_crossing("closed", "reset_") }}
 {{ trim_bank.code_figure() }}
 .endc
 .end

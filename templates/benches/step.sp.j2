@@ -25,7 +25,7 @@ Cwire out 0 {{ "%g" | format(wiring_c) }}
 {% for pulse in pulses -%}
 Idac{{ loop.index }} {{ "sum 0" if pulse.sign > 0 else "0 sum" }} exp(0 {{ "%g" | format(dac_peak) }} {{ "%g" | format(pulse.start) }} 1n {{ "%g" | format(pulse.start + edge) }} {{ "%g" | format(tau) }})
 {% endfor %}
-.save v(out) v(sum) v(vcm){% for probe in probes %} {{ probe.vector }}{% endfor %}
+.save v(out) v(sum) v(vcm){% for vector in probes | map(attribute="vectors") | sum(start=[]) | unique %} {{ vector }}{% endfor %}
 
 .control
 tran {{ "%g" | format(edge / 2) }} {{ "%g" | format(times.stop) }} 0 {{ "%g" | format(edge / 2) }}
@@ -60,7 +60,7 @@ let settling_error = (settling_error+error{{ loop.index + 1 }}+abs(settling_erro
 echo "settling_error = $&settling_error"
 {{ trim_bank.code_figure() }}
 {% for probe in probes -%}
-let {{ probe.name }}_trace = {{ probe.vector }}
+let {{ probe.name }}_trace = {{ probe.trace }}
 meas tran {{ probe.name }} min {{ probe.name }}_trace from={{ "%g" | format(times.ramp) }} to={{ "%g" | format(times.stop) }}
 {% endfor -%}
 .endc

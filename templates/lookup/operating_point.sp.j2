@@ -34,6 +34,18 @@ B{{ t }}m1_s {{ t }}m1_s 0 V = {{ "%g" | format(servo) }}*(i(V{{ t }}m1) - 0.5*i
 V{{ t }}m6 {{ t }}m6_d vcm 0
 B{{ t }}m6_g {{ t }}m6_g 0 V = {{ "%g" | format(servo) }}*(i(V{{ t }}m6) - i(V{{ t }}m7))
 {{ kit.mos(devices.M6, models.M6, name=t ~ "m6", drain=t ~ "m6_d", gate=t ~ "m6_g", source="vdd", body="vdd") }}
+
+* REPLICA AND NULLING DEVICE
+* M12: gate on M3's diode, its current into M10
+{{ kit.mos(devices.M12, models.M12, name=t ~ "m12", drain=t ~ "vz", gate=t ~ "m3_d", source="vdd", body="vdd") }}
+* M10: diode from vz down to rep
+{{ kit.mos(devices.M10, models.M10, name=t ~ "m10", drain=t ~ "vz", gate=t ~ "vz", source=t ~ "rep", body="0") }}
+* M11: PMOS diode at rep
+{{ kit.mos(devices.M11, models.M11, name=t ~ "m11", drain=t ~ "rep", gate=t ~ "rep", source="vdd", body="vdd") }}
+* M9: gate on M8's diode, sinks M11's and M12's current
+{{ kit.mos(devices.M9, models.M9, name=t ~ "m9", drain=t ~ "rep", gate=t ~ "m8_d", source="0", body="0") }}
+* Mz: drain and source on M6's servoed gate, the first stage's output, so VDS = 0
+{{ kit.mos(devices.MZ, models.MZ, name=t ~ "mz", drain=t ~ "m6_g", gate=t ~ "vz", source=t ~ "m6_g", body="0") }}
 {% endfor %}
 .control
 op
@@ -41,6 +53,10 @@ op
 {% for name in devices -%}
 {{ lookup.figures(set.name ~ "_" ~ name | lower, models[name], figures) }}
 {%- endfor %}
+{% for node, net in (("rep", "rep"), ("vz", "vz"), ("first", "m6_g")) -%}
+let {{ set.name }}_v_{{ node }} = v({{ set.name }}_{{ net }})
+print {{ set.name }}_v_{{ node }}
+{% endfor -%}
 {%- endfor %}
 {% for name in bins -%}
 {{ lookup.bin(sets[0].name ~ "_" ~ name | lower, models[name]) }}

@@ -105,10 +105,13 @@ def bin_name(path, model, bounds):
 
 def mismatch_coefficient(text, model):
     """sw_mm_vth0 of the model, V um."""
-    found = re.findall(rf"\bsw_mm_vth0_{re.escape(model)}\s*=\s*([-+0-9.eE]+)", text)
+    found = re.findall(rf"\bsw_mm_vth0_{re.escape(model)}\s*=\s*([^\s;]+)", text)
     if len(found) != 1:
         raise SizingError(f"the kit gives sw_mm_vth0_{model} {len(found)} times, not once")
-    return float(found[0])
+    value = number(found[0])
+    if not (math.isfinite(value) and value > 0):
+        raise SizingError(f"the kit's sw_mm_vth0_{model} = {found[0]} is not a number above 0")
+    return value
 
 
 def corner_parameter(text, name, factor):
@@ -141,14 +144,4 @@ def corner_mim(header):
         raise SizingError("the corner's library section sets no single corner_factor and capacitor file")
     text, factor = model_text(included(header, files[0])), float(factors[0])
     return Mim(corner_parameter(text, "sw_cap_mim_ca", factor), corner_parameter(text, "sw_cap_mim_dw", factor) * 1e6)
-
-
-def sheet_scale(header):
-    """The corner's res_xhigh_po sheet over the nominal 2 kohm/sq; the heads are left out."""
-    factors = re.findall(r"^\.param\s+corner_factor\s*=\s*([-+0-9.eE]+)\s*$", header, re.M)
-    files = re.findall(r"^\.include\s+\S*/(parameters_res_\w+\.spice)\s*$", header, re.M)
-    if len(factors) != 1 or len(files) != 1:
-        raise SizingError("the corner's library section sets no single corner_factor and resistor file")
-    text = model_text(included(header, files[0]))
-    return corner_parameter(text, "sw_sky130_fd_pr__res_xhigh_po_rs", float(factors[0])) / passives.XHIGH_PO_SHEET
 

@@ -7,7 +7,8 @@ from pathlib import Path
 from ... import spice
 from ..first_cells import CURRENT_MIRROR
 from .record import check
-from .rules import FAST, HEADROOM_MIN, NOISE_AGREEMENT, OFFSET_SIGMAS, RZ_SLOW, SETS, SLOW, SizingError
+from .rules import (FAST, FEED_HEADROOM_MIN, HEADROOM_MIN, NOISE_AGREEMENT, OFFSET_SIGMAS, OVERDRIVE_SIGMAS, SETS,
+                    SINK_HEADROOM_MIN, SLOW, TRACKING_MAX, SizingError)
 
 
 # SPECIFICATION LIMITS
@@ -83,6 +84,12 @@ def corner_check(label, values, limit, maximum, unit, scale=1.0):
     return Check(label, value, limit, maximum, unit, scale, f"worst corner {corner}")
 
 
+def set_check(label, values, limit, maximum, unit, scale=1.0):
+    """A corner check over both bias sets, values by corner and set."""
+    (corner, group), value = worst(values, highest=maximum)
+    return Check(label, value, limit, maximum, unit, scale, f"worst corner {corner}, ibias {SETS[group] * 1e6:g} uA")
+
+
 def density_check(load_units, mirror_units=CURRENT_MIRROR["units"]):
     """M3, M4 and M6 share one PMOS unit, and M6 needs four times M4's units because M7 sinks twice
     the tail. M6 then runs at the mirror's current density and sits at M3's VSG."""
@@ -92,16 +99,33 @@ def density_check(load_units, mirror_units=CURRENT_MIRROR["units"]):
                  f"M6/M4 units {ratio}, 2 M7/M5 units {wanted}, {'equal' if ratio == wanted else 'unequal'}")
 
 
+def replica_density_check(load_units, sink_units, mirror_units=CURRENT_MIRROR["units"]):
+    """M9 sinks M12's feed and M11's current. M11 sits at M6's VSG, so rep follows the first
+    stage's output, only when M9's current less M12's is M11's units at M6's current per unit.
+    Currents are in ibias, from the unit counts; M12 carries M3's current per unit."""
+    unit = Fraction(1, mirror_units["M8"])
+    feed = load_units["M12"] * unit * Fraction(mirror_units["M5"], 2 * load_units["M3"])
+    spare = sink_units * unit - feed
+    wanted = load_units["M11"] * unit * Fraction(mirror_units["M7"], load_units["M6"])
+    return Exact("6 M11 at M6's current density", spare == wanted,
+                 f"M9 less M12 {spare} ibias, M11 at M6's density {wanted} ibias, "
+                 f"{'equal' if spare == wanted else 'unequal'}")
+
+
 def checks(sizings, spec, record, corners=("typical", SLOW, FAST)):
     """Every check over the corners' hand sizings of the record; a corner without figures fails them all."""
     missing = [name for name in corners if name not in sizings]
-    if missing or SLOW not in corners:
-        return [failure("hand sizing", f"no figures at {', '.join(missing or [SLOW])}")]
+    missing += [name for name in (SLOW, FAST) if name not in corners]
+    if missing:
+        return [failure("hand sizing", f"no figures at {', '.join(missing)}")]
     every = {name: sizings[name] for name in corners}
     slow = sizings[SLOW]
     sized, supply = SETS["sized"] * 1e6, SETS["supply"] * 1e6
+    both = f"ibias {sized:g} and {supply:g} uA"
     sizes = check(record)
-    rz = sizes["rz"][0]
+    replicas = {(name, group): item.replica[group] for name, item in every.items() for group in SETS}
+    margins = {(name, group): margin for name in (SLOW, FAST)
+               for group, margin in (("sized", sizings[name].pm), ("supply", sizings[name].pm_high))}
     return [
         corner_check("1 input noise, 10 Hz to 4 kHz", {name: item.noise for name, item in every.items()},
                      spec.noise_max, True, "uV", 1e6),
@@ -112,10 +136,19 @@ def checks(sizings, spec, record, corners=("typical", SLOW, FAST)):
         density_check(sizes["counts"]),
         Check(f"3 |systematic offset| + {OFFSET_SIGMAS:g} sigma", slow.offset_bound, spec.offset_max, True, "mV",
               1e3, SLOW),
-        Check(f"4 phase margin, Rz at {RZ_SLOW:g} of {rz / 1e3:g} kohm, ibias {sized:g} uA", slow.pm_drifted,
-              spec.pm_min, False, "deg", where=SLOW),
+        set_check(f"4 phase margin at the slow and fast corners, Rz = 1/gds of Mz, {both}", margins, spec.pm_min,
+                  False, "deg"),
         corner_check(f"5 M7 sink over 2 DAC peaks and the load current, ibias {sized:g} uA",
                      {name: item.sink - item.sink_need for name, item in every.items()}, 0.0, False, "uA", 1e6),
+        replica_density_check(sizes["counts"], sizes["sink"]),
+        set_check(f"7 replica tracking, |V(rep) - V(first)|, {both}",
+                  {key: abs(item.tracking) for key, item in replicas.items()}, TRACKING_MAX, True, "mV", 1e3),
+        set_check(f"8 Mz overdrive over the sigma of its gate drive error, (VGS - Vth)/sigma, {both}",
+                  {key: item.overdrive_sigmas for key, item in replicas.items()}, OVERDRIVE_SIGMAS, False, "sigma"),
+        set_check(f"9 feed headroom, |VDS| - |vdsat| of M12, {both}",
+                  {key: item.feed for key, item in replicas.items()}, FEED_HEADROOM_MIN, False, "V"),
+        set_check(f"9 sink headroom, VDS - vdsat of M9, {both}", {key: item.sink for key, item in replicas.items()},
+                  SINK_HEADROOM_MIN, False, "V"),
         Check(f"loaded UGF, ibias {sized:g} uA", slow.ugf, spec.ugf_min, False, "MHz", 1e-6, SLOW),
         corner_check(f"supply current, ibias {supply:g} uA", {name: item.supply for name, item in every.items()},
                      spec.supply_max, True, "uA", 1e6),

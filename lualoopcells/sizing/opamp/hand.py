@@ -5,8 +5,9 @@ from ... import spice
 from ...model.design import design
 from .. import passives
 from .cards import NOMINAL_MIM
+from .lookups import models
 from .record import check, load_record, transistors
-from .rules import BAND, OFFSET_SIGMAS, RZ_SLOW, SETS, SWING, SizingError
+from .rules import BAND, OFFSET_SIGMAS, SETS, SWING, SizingError
 
 # PHYSICS
 CHARGE = 1.602176634e-19
@@ -107,6 +108,61 @@ class Loop:
         return math.degrees(math.pi / 2 + lead + math.atan(frequency / (2 * self.mirror)) - lag)
 
 
+# REPLICA
+@dataclass(frozen=True)
+class Replica:
+    rep: float              # V
+    vz: float
+    first: float
+    rz: float               # 1/gds of Mz, ohm
+    overdrive: float        # VGS - Vth of Mz
+    feed: float             # |VDS| - |vdsat| of M12
+    sink: float             # VDS - vdsat of M9
+    drive: dict             # V, sigma of Mz's gate drive error by matched pair
+
+    @property
+    def tracking(self):
+        return self.rep - self.first
+
+    @property
+    def sigma(self):
+        return math.sqrt(sum(value ** 2 for value in self.drive.values()))
+
+    @property
+    def overdrive_sigmas(self):
+        return self.overdrive / self.sigma if self.sigma > 0 else math.nan
+
+
+def coefficient(mismatch, name):
+    if name not in mismatch:
+        raise SizingError(f"the look-up gives no threshold mismatch coefficient for {name}")
+    return mismatch[name]
+
+
+def drive_sigmas(operating, devices, mismatch):
+    """Sigma of Mz's gate drive error from each matched pair, V, with W L of each device in um2.
+
+    Mz's gate drive is V(rep) - V(first) plus M10's VGS. A current error in the feed M12 runs in
+    M10 and leaves M11 with its share I12/I11, so it moves both in the same sense. A current error
+    in the sink M9 reaches M11 as I9/I11. M11 turns its own current error into V(rep) through its
+    gm/Id.
+    """
+    def pair(first, second):
+        return math.hypot(*(coefficient(mismatch, name) / math.sqrt(devices[name].w * devices[name].l)
+                            for name in (first, second)))
+
+    m10, m11, m12, m9 = (operating[name] for name in ("M10", "M11", "M12", "M9"))
+    feed = m12.gm_over_id * pair("M12", "M3") * (m12.id / m11.id / m11.gm_over_id + 1 / m10.gm_over_id)
+    sink = m9.gm_over_id * pair("M9", "M8") * m9.id / m11.id / m11.gm_over_id
+    return {"Mz/M10": pair("MZ", "M10"), "M11/M6": pair("M11", "M6"), "M12/M3": feed, "M9/M8": sink}
+
+
+def replica(operating, nodes, devices, mismatch):
+    mz, m12, m9 = (operating[name] for name in ("MZ", "M12", "M9"))
+    return Replica(nodes["rep"], nodes["vz"], nodes["first"], 1 / mz.gds, mz.vgs - mz.vth,
+                   abs(m12.vds) - abs(m12.vdsat), m9.vds - m9.vdsat, drive_sigmas(operating, devices, mismatch))
+
+
 # HAND SIZING OF ONE CORNER
 @dataclass(frozen=True)
 class Load:
@@ -142,10 +198,10 @@ class Sizing:
     c_sum: float
     ugf: float
     pm: float
-    pm_drifted: float
     ugf_high: float         # at the supply set's ibias
     pm_high: float
     rz_gm6: float
+    replica: dict           # by set
     gain_first: float
     gain_second: float
     systematic_offset: float
@@ -188,14 +244,18 @@ def series(*farads):
     return 1 / sum(1 / value for value in farads)
 
 
-def compensated(operating, cc, c1, wiring, rz):
-    """The loop of the integrator around the op-amp at one set of operating points."""
-    m1, m3, m6, m7 = (operating[name] for name in ("M1", "M3", "M6", "M7"))
+def compensated(operating, cc, c1, wiring):
+    """The loop of the integrator around the op-amp at one set of operating points, Rz = 1/gds of Mz."""
+    m1, m3, m6, m7, mz = (operating[name] for name in ("M1", "M3", "M6", "M7", "MZ"))
     c_sum = m1.gate
-    first = m1.drain + m3.drain + m6.gate
+
+    # Mz's gate sits on vz, which M10 holds near ac ground well past the UGF, so the drain side
+    # of its channel, its overlap and its junction load the first stage's output. The source
+    # side hangs on zero, in series with Cc, and is left out.
+    first = m1.drain + m3.drain + m6.gate + mz.drain
     out = wiring + series(c1, c_sum) + m6.drain + m7.drain
     mirror = m3.gm / (2 * math.pi * (m1.drain + m3.drain + 2 * m3.gate))
-    return Loop(m1.gm, m6.gm, cc, rz, first, out, c1 / (c1 + c_sum), mirror)
+    return Loop(m1.gm, m6.gm, cc, 1 / mz.gds, first, out, c1 / (c1 + c_sum), mirror)
 
 
 def cc_farads(record, mim=NOMINAL_MIM):
@@ -204,15 +264,14 @@ def cc_farads(record, mim=NOMINAL_MIM):
 
 
 def size(lookup, load, record=None):
-    """The hand figures of one corner, with Cc, Rz and the load devices taken from the record."""
+    """The hand figures of one corner, with Cc and the devices taken from the record."""
     record = load_record() if record is None else record
     corner = lookup.corner
     sized, supply = lookup.points["sized"], lookup.points["supply"]
     m1, m3, m6, m7 = (sized[name] for name in ("M1", "M3", "M6", "M7"))
-    rz = check(record)["rz"][0]
     geometry = transistors(record)
-    if geometry != lookup.devices:
-        raise SizingError(f"{corner.name}: the look-up was taken with other device sizes than the record's")
+    if geometry != lookup.devices or models(record) != lookup.models:
+        raise SizingError(f"{corner.name}: the look-up was taken with other device sizes or models than the record's")
     pair, mirror = geometry["M1"], geometry["M3"]
 
     # nodes
@@ -224,18 +283,15 @@ def size(lookup, load, record=None):
                           f"not at the {pair_vds:.4f} V and {tail:.4f} V its neighbours give")
 
     # loop
-    # Rz follows the corner's sheet as ngspice has it. The drifted case takes silicon's Rz, where
-    # the sheet and the temperature coefficient together leave 0.88 of nominal at 125 C.
     cc, c1 = cc_farads(record, lookup.mim), load.c1(lookup.mim)
-    loop = compensated(sized, cc, c1, load.wiring, rz * lookup.sheet)
-    drifted = compensated(sized, cc, c1, load.wiring, RZ_SLOW * rz)
-    high = compensated(supply, cc, c1, load.wiring, rz * lookup.sheet)
+    loop = compensated(sized, cc, c1, load.wiring)
+    high = compensated(supply, cc, c1, load.wiring)
 
     # gain and offset
     gain_first = m1.gm / (m1.gds + m3.gds)
     gain_second = m6.gm / (m6.gds + m7.gds + 1 / parallel(load.r_load, load.r1))
-    sigma_pair = lookup.mismatch["M1"] / math.sqrt(pair.w * pair.l)
-    sigma_mirror = lookup.mismatch["M3"] / math.sqrt(mirror.w * mirror.l)
+    sigma_pair = coefficient(lookup.mismatch, "M1") / math.sqrt(pair.w * pair.l)
+    sigma_mirror = coefficient(lookup.mismatch, "M3") / math.sqrt(mirror.w * mirror.l)
     sigma = math.sqrt(2 * sigma_pair ** 2 + 2 * (sigma_mirror * m3.gm / m1.gm) ** 2)
 
     # noise
@@ -251,10 +307,10 @@ def size(lookup, load, record=None):
     return Sizing(
         corner=corner, points=lookup.points, n1=n1, tail=tail, pair_vds=pair_vds,
         output_low=m7.vdsat, output_high=corner.vdd - m6.vdsat, loop=loop, c1=c1, c_sum=m1.gate,
-        ugf=loop.ugf, pm=loop.phase_margin, pm_drifted=drifted.phase_margin, ugf_high=high.ugf,
-        pm_high=high.phase_margin, rz_gm6=rz * lookup.sheet * m6.gm,
+        ugf=loop.ugf, pm=loop.phase_margin, ugf_high=high.ugf, pm_high=high.phase_margin, rz_gm6=loop.rz * m6.gm,
+        replica={name: replica(lookup.points[name], lookup.nodes[name], geometry, lookup.mismatch) for name in SETS},
         gain_first=gain_first, gain_second=gain_second, systematic_offset=(m6.vgs - m3.vgs) / gain_first,
         offset_sigma=sigma, sink=m7.id, sink_need=2 * load.dac_peak + SWING / load.r_load,
         flicker_pair=math.sqrt(2 * pair_flicker), flicker_load=math.sqrt(2 * mirror_flicker) * m3.gm / m1.gm,
         thermal=math.sqrt(thermal), r1_noise=math.sqrt(4 * BOLTZMANN * temperature * load.r1 * width),
-        noise_agreement=agreement, supply=SETS["supply"] + supply["M5"].id + supply["M7"].id)
+        noise_agreement=agreement, supply=SETS["supply"] + supply["M5"].id + supply["M7"].id + supply["M9"].id)

@@ -6,15 +6,20 @@ from pathlib import Path
 from ... import spice
 from ...netlist import render
 from .cards import (GLOBAL_FILE, MODEL_FILE, NFET, PFET, Mim, bin_name, corner_mim, included, mismatch_coefficient,
-                    model_card, model_text, sheet_scale)
-from .record import load_record, transistors
+                    model_card, model_text)
+from .record import check, load_record, transistors
 from .rules import BAND, SETS
 
 BOUNDS = ("lmin", "lmax", "wmin", "wmax")
 FIGURES = ("id", "gm", "gds", "vgs", "vds", "vbs", "vth", "vdsat", "vgsteff", "weff", "leff",
            "cgg", "cgs", "cgd", "cdb", "capbd", "cgso", "cgdo")
 POSITIVE = ("id", "gm", "gds", "vgs", "vds", "weff", "leff", "cgg", "capbd")
-MODELS = {"M1": NFET, "M3": PFET, "M6": PFET, "M5": NFET, "M7": NFET, "M8": NFET}
+# Mz sits at VDS = 0 and carries no current, so its id, gm and vds are left free.
+NULLING_POSITIVE = ("gds", "vgs", "weff", "leff", "cgg", "capbd")
+MODELS = {"M1": NFET, "M3": PFET, "M6": PFET, "M5": NFET, "M7": NFET, "M8": NFET, "M11": PFET, "M12": PFET, "M9": NFET}
+NULLING = ("MZ", "M10")         # of the record's nulling model
+DEVICES = ("M1", "M3", "M6", "M5", "M7", "M8", "MZ", "M10", "M11", "M12", "M9")
+NODES = ("rep", "vz", "first")
 NOISY = ("M1", "M3")            # the pair and the mirror load, whose noise reaches the input
 SERVO = 1e12                    # V/A, leaves under 1 pA of current error
 
@@ -54,7 +59,13 @@ class Point:
         return self.capbd + self.cgdo + abs(self.cgd)
 
 
-def points(log, sets=tuple(SETS), names=tuple(MODELS)):
+def models(record):
+    """Model of each looked-up device, Mz and M10 from the record."""
+    model = check(record)["nulling"][0]
+    return {name: model if name in NULLING else MODELS[name] for name in DEVICES}
+
+
+def points(log, sets=tuple(SETS), names=DEVICES):
     """Operating points by set and device; a figure missing, garbled or of the wrong sign raises."""
     wanted = [f"{group}_{name.lower()}_{figure}" for group in sets for name in names for figure in FIGURES]
     values = spice.figures(log, wanted)
@@ -63,11 +74,19 @@ def points(log, sets=tuple(SETS), names=tuple(MODELS)):
         found[group] = {}
         for name in names:
             figures = {figure: values[f"{group}_{name.lower()}_{figure}"] for figure in FIGURES}
-            bad = [figure for figure in POSITIVE if not (math.isfinite(figures[figure]) and figures[figure] > 0)]
+            positive = NULLING_POSITIVE if name == "MZ" else POSITIVE
+            bad = [figure for figure in positive if not (math.isfinite(figures[figure]) and figures[figure] > 0)]
             if bad:
-                raise spice.SpiceError(f"{name} at the {group} bias has {', '.join(bad)} not above 0")
+                reason = ", so it gives no nulling resistance" if name == "MZ" else ""
+                raise spice.SpiceError(f"{name} at the {group} bias has {', '.join(bad)} not above 0{reason}")
             found[group][name] = Point(**figures)
     return found
+
+
+def nodes(log, sets=tuple(SETS)):
+    """Replica node voltages by set, V."""
+    values = spice.figures(log, [f"{group}_v_{node}" for group in sets for node in NODES])
+    return {group: {node: values[f"{group}_v_{node}"] for node in NODES} for group in sets}
 
 
 def bounds(log, group, names=NOISY):
@@ -87,10 +106,10 @@ def bounds(log, group, names=NOISY):
 
 
 # DECKS
-def lookup_deck(corner, header, devices):
+def lookup_deck(corner, header, devices, models):
     return render("lookup/operating_point.sp.j2", corner=corner.name, header=header,
                   sets=[{"name": name, "ibias": ibias} for name, ibias in SETS.items()],
-                  devices=devices, models=MODELS, figures=FIGURES, bins=NOISY, servo=SERVO)
+                  devices=devices, models=models, figures=FIGURES, bins=NOISY, servo=SERVO)
 
 
 def noise_deck(corner, header, devices, operating, frequency):
@@ -128,26 +147,28 @@ def gate_noise(corner, kit, folder, devices, operating, frequency=BAND[0]):
 class Lookup:
     corner: spice.Corner
     points: dict            # by set and device
+    nodes: dict             # V of rep, vz and first, by set
     devices: dict           # as the decks place them
+    models: dict
     cards: dict             # flicker cards of NOISY
     mismatch: dict          # V um, by device
     mim: Mim
     noise: dict             # .noise density at BAND[0], V/sqrt(Hz)
-    sheet: float = 1.0      # res_xhigh_po sheet over nominal
 
 
 def look_up(corner, kit, folder, record=None):
     """Every look-up of one corner at the record's sizes, each ngspice run in its own folder."""
-    devices = transistors(load_record() if record is None else record)
+    record = load_record() if record is None else record
+    devices, kinds = transistors(record), models(record)
     header = spice.header(corner, kit)
-    log = spice.run(lookup_deck(corner, header, devices), Path(folder) / "operating_point")
+    log = spice.run(lookup_deck(corner, header, devices, kinds), Path(folder) / "operating_point")
     found = points(log)
-    models = included(header, MODEL_FILE)
-    cards = {name: model_card(models, MODELS[name], bin_name(models, MODELS[name], edges))
+    model_file = included(header, MODEL_FILE)
+    cards = {name: model_card(model_file, MODELS[name], bin_name(model_file, MODELS[name], edges))
              for name, edges in bounds(log, "sized").items()}
     coefficients = model_text(included(header, GLOBAL_FILE))
-    mismatch = {name: mismatch_coefficient(coefficients, MODELS[name]) for name in NOISY}
+    mismatch = {name: mismatch_coefficient(coefficients, model) for name, model in kinds.items()}
     noisy = {name: found["sized"][name] for name in NOISY}
     noise = noise_figures(spice.run(noise_deck(corner, header, devices, noisy, BAND[0]), Path(folder) / "noise"),
                           noisy, BAND[0])
-    return Lookup(corner, found, devices, cards, mismatch, corner_mim(header), noise, sheet_scale(header))
+    return Lookup(corner, found, nodes(log), devices, kinds, cards, mismatch, corner_mim(header), noise)

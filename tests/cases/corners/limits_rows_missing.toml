@@ -1,0 +1,4 @@
+[[spec]]
+name = "dc_gain"
+figure = "loop.dc_gain_db"
+min = 60

@@ -15,7 +15,7 @@ two views change together.
 | Cell | Content | Pins | Sizes (lualoopcells/sizing/first_cells.py) |
 |---|---|---|---|
 | input_pair | M1 and M2, the op-amp's NMOS input pair, in a common-centroid ABBA row with a dummy at each end | d1, d2, g1, g2, s, b | 40/2 um per device, 4 fingers of 10 um |
-| current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 4, M5 10, M7 20 (2/2, 5/2, 10/2) |
+| current_mirror | the NMOS bias mirror: M8 is the diode fed by `ibias`, M5 the tail source and M7 the second-stage sink, interdigitated with a dummy at each end | g (M8's gate and drain), d5, d7, s, b | 0.5 um units of L = 2 um: M8 4, M5 10, M7 24 (2/2, 5/2, 12/2) |
 
 Each row of fingers has its S/D nets on metal2 tracks below it, its gates on metal2 tracks above
 it, and a p-tap strip at the top and bottom, joined in metal1 and labelled `b`. A diode's gate is
@@ -27,8 +27,8 @@ cell from its record, extracts it with Magic and prints the coupling between eac
 
 | Nets | Coupling (fF) |
 |---|---|
-| d5, d7 | 0.747 |
-| d7, g | 4.42 |
+| d5, d7 | 0.75 |
+| d7, g | 5 |
 
 The extracted netlist of `signoff run signoff/integrator.toml --only pex` holds the same values to
 the digits that Magic writes.
@@ -49,12 +49,12 @@ generators is refused in the same way. The kit is $PDK where it is set, else sky
 
 The op-amp (`ota`), the reset switch, the R1 trim bank and the integrator have schematics and no
 layout yet. The build renders them from their sizing records into build/spice, with the loop,
-supply, noise, step and mismatch benches in build/benches. The note "Op-amp" gives the op-amp's
-design, its hand sizing and the bench figures.
+supply, noise, step, mismatch and start-up benches in build/benches. The note "Op-amp" gives the
+op-amp's design, its hand sizing and the bench figures.
 
 | Cell | Pins | Content |
 |---|---|---|
-| ota | inp, inn, out, ibias, vdd, vss | `input_pair` and `current_mirror`, the PMOS load M3/M4 and second stage M6 (0.65/1.8 um units, 5, 5 and 20), Cc of four 10.5 um MiM units and Rz of 36 kohm res_xhigh_po (lualoopcells/sizing/ota.json) |
+| ota | inp, inn, out, ibias, vdd, vss | `input_pair` and `current_mirror`, the PMOS load M3/M4, second stage M6, replica M11 and feed M12 (0.65/1.8 um units, 5, 5, 24, 3 and 3), Cc of four 11 um MiM units, and the nulling device Mz (three nfet_01v8_lvt units of 0.7/1.9 um in triode) with its gate diode M10 (one unit) and the replica's sink M9 (6 units of 0.5/2 um) (lualoopcells/sizing/ota.json) |
 | reset_switch | d, s, g, b | one nfet_01v8, 1/0.5 um (lualoopcells/sizing/switches.py) |
 | trim_bank | vin, sum, trim0 to trimN-1, vss | R1 as a string of res_xhigh_po_0p69 segments from vin to the last of N taps, and one nfet_01v8 of 2.1/0.15 um in two fingers from each tap to sum (lualoopcells/sizing/trim.json, switches.py) |
 | integrator | vin, sum, out, vcm, reset, ibias, trim0 to trimN-1, vdd, vss | the op-amp with its + input at vcm, the trim bank as R1 from vin to sum, C1 of 16 MiM units of 10 x 10 um from sum to out, and the reset switch across C1 |
@@ -81,9 +81,16 @@ the leakage on sum with the reset switch, and each check with its margin.
 `make sizing` runs the op-amp's hand sizing at every corner and prints each review check with
 its margin. `.venv/bin/python -m lualoopcells.benches loop --corner slow --ibias 1.2e-6` runs a
 bench on the schematics outside sign-off, with the same models and corners, and prints its
-figures. Run alone, the step bench also prints M6's least current. `make mismatch-500` runs the
-mismatch bench over 500 fixed-seed samples at the slow corner with `signoff sim` and rewrites
-doc/mismatch_500.md.
+figures. Run alone, the step bench also prints M6's least current and Mz's least overdrive and
+margin to saturation. `make mismatch-500` runs the mismatch bench over 500 fixed-seed samples at
+the slow corner with `signoff sim` and rewrites doc/mismatch_500.md.
+
+`make corners` runs the integrator's loop gain and dc gain at 81 points: the specification's
+transistor corners with the resistor and capacitor corners taken apart, and three biases, each
+with the output held at three levels. It scales every res_xhigh_po body for its temperature,
+which ngspice leaves out, prints the worst figures against their limits and aims, and rewrites
+doc/corners.md. It runs 27 decks of nine conditions each on two workers, and it printed a wall time
+of 39 to 45 s in runs on two cores (`taskset -c 0,1 make corners`).
 
 ## Modulator model
 
@@ -174,8 +181,9 @@ Four planted faults run in every sign-off, each a patch in tests/faults applied 
 | pair_drains_shorted | the pair's drains joined in the layout generator | lvs |
 | beta_sign | beta of the cancellation filter with its sign flipped | `make check-model` |
 | compensation_quarter | Cc cut to one of its four units in the op-amp's sizing record | the phase margin on the schematic |
-| tail_half | M5's units halved in the mirror's record | the unity-gain frequency on the schematic |
+| tail_half | M5's units halved in the mirror's record, which also halves the feed of Mz's gate diode | the phase margin on the schematic |
 
 CI runs .ci/run, which checks the tools, builds every layout and netlist, runs `make test`,
-`make sizing`, `make check-model` and `signoff run signoff/integrator.toml`, and prints
-signoff/pending at the end.
+`make sizing`, `make check-model`, `signoff run signoff/integrator.toml` and `make corners`, and
+prints signoff/pending at the end. A doc/corners.md that differs from the one `make corners`
+writes fails CI.

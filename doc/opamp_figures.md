@@ -12,38 +12,66 @@ The hand figures come from the op-amp's hand sizing of its committed record, the
 
 ## Devices
 
-Drain current and gm/Id of each device from the hand sizing's look-ups, at ibias 1.2 and 1.8 uA.
+Drain current and gm/Id of each device from the hand sizing's look-ups, at ibias 1.2 and 1.8 uA. Mz sits at VDS = 0 and carries no current, so it has no gm/Id.
 
 | Corner | Device | Id at 1.2 uA (uA) | gm/Id at 1.2 uA (1/V) | Id at 1.8 uA (uA) | gm/Id at 1.8 uA (1/V) |
 |---|---|---|---|---|---|
 | typical | M1, M2 | 1.416 | 24.2 | 2.121 | 23.7 |
 | typical | M3, M4 | 1.416 | 11.4 | 2.121 | 9.9 |
-| typical | M6 | 6.221 | 11.0 | 9.260 | 9.5 |
+| typical | M6 | 7.465 | 11.0 | 11.112 | 9.5 |
 | typical | M5 | 2.833 | 16.1 | 4.242 | 14.2 |
-| typical | M7 | 6.221 | 15.7 | 9.260 | 14.0 |
+| typical | M7 | 7.465 | 15.7 | 11.112 | 14.0 |
 | typical | M8 | 1.200 | 15.9 | 1.800 | 14.1 |
+| typical | MZ | 0.000 |  | 0.000 |  |
+| typical | M10 | 0.838 | 13.2 | 1.255 | 11.2 |
+| typical | M11 | 0.979 | 10.8 | 1.445 | 9.4 |
+| typical | M12 | 0.838 | 11.3 | 1.255 | 9.8 |
+| typical | M9 | 1.818 | 15.8 | 2.700 | 14.1 |
 | slow | M1, M2 | 1.436 | 18.6 | 2.138 | 18.3 |
 | slow | M3, M4 | 1.437 | 9.2 | 2.138 | 8.1 |
-| slow | M6 | 6.306 | 8.9 | 9.367 | 7.8 |
+| slow | M6 | 7.574 | 8.9 | 11.249 | 7.8 |
 | slow | M5 | 2.874 | 12.6 | 4.276 | 11.2 |
-| slow | M7 | 6.306 | 12.4 | 9.367 | 11.0 |
+| slow | M7 | 7.574 | 12.4 | 11.249 | 11.0 |
 | slow | M8 | 1.200 | 12.5 | 1.800 | 11.2 |
+| slow | MZ | 0.000 |  | 0.000 |  |
+| slow | M10 | 0.838 | 10.8 | 1.244 | 9.1 |
+| slow | M11 | 0.991 | 8.8 | 1.463 | 7.7 |
+| slow | M12 | 0.838 | 9.1 | 1.244 | 7.9 |
+| slow | M9 | 1.829 | 12.5 | 2.707 | 11.2 |
 | fast | M1, M2 | 1.392 | 29.7 | 2.095 | 28.9 |
 | fast | M3, M4 | 1.392 | 13.8 | 2.095 | 11.9 |
-| fast | M6 | 6.071 | 13.4 | 9.065 | 11.5 |
+| fast | M6 | 7.275 | 13.4 | 10.865 | 11.5 |
 | fast | M5 | 2.784 | 19.7 | 4.190 | 17.4 |
-| fast | M7 | 6.071 | 19.2 | 9.065 | 17.0 |
+| fast | M7 | 7.275 | 19.2 | 10.865 | 17.1 |
 | fast | M8 | 1.200 | 19.3 | 1.800 | 17.1 |
+| fast | MZ | 0.000 |  | 0.000 |  |
+| fast | M10 | 0.831 | 16.2 | 1.249 | 13.9 |
+| fast | M11 | 0.981 | 13.0 | 1.448 | 11.2 |
+| fast | M12 | 0.831 | 13.8 | 1.249 | 11.8 |
+| fast | M9 | 1.812 | 19.2 | 2.697 | 17.1 |
 
 ## Hand figures by corner
 
-The hand sizing at ibias 1.2 uA. Rz gm6 takes Rz at the corner's sheet resistance.
+The hand sizing at ibias 1.2 uA. Rz is 1/gds of Mz at the corner, from the look-up.
 
-| Corner | Pair VDS (V) | First-stage node (fF) | Output load (pF) | Cc at the corner (pF) | Rz gm6 | Systematic offset (mV) | Offset sigma (mV) | M7 sink (uA) | Sink need (uA) |
+| Corner | Pair VDS (V) | First-stage node (fF) | Output load (pF) | Cc at the corner (pF) | Rz (kohm) | Rz gm6 | Systematic offset (mV) | Offset sigma (mV) | M7 sink (uA) | Sink need (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.408 | 184.2 | 1.34 | 0.995 | 35.5 | 2.92 | 0.069 | 1.69 | 7.46 | 4.67 |
+| slow | 0.377 | 181.6 | 1.33 | 1.128 | 44.3 | 3.00 | 0.090 | 1.78 | 7.57 | 4.67 |
+| fast | 0.466 | 185.8 | 1.35 | 0.870 | 30.9 | 3.01 | 0.053 | 1.68 | 7.28 | 4.67 |
+
+## Replica
+
+Rz is 1/gds of Mz, the overdrive is VGS - Vth of Mz against the sigma of its gate drive error from the four matched pairs, V(rep) - V(first) is the replica's tracking error, and the feed's and the sink's headroom are |VDS| - |vdsat| of M12 and VDS - vdsat of M9, all from the hand sizing at ibias 1.2 and 1.8 uA.
+
+| Corner | ibias (uA) | Rz (kohm) | Rz gm6 | Mz overdrive (V) | Gate drive sigma (mV) | Overdrive (sigma) | V(rep) - V(first) (mV) | Feed headroom (V) | Sink headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0.408 | 147.1 | 1.34 | 0.907 | 2.46 | 0.069 | 1.69 | 6.22 | 4.67 |
-| slow | 0.377 | 145.3 | 1.33 | 1.030 | 2.33 | 0.090 | 1.78 | 6.31 | 4.67 |
-| fast | 0.466 | 148.2 | 1.34 | 0.793 | 2.49 | 0.054 | 1.68 | 6.07 | 4.67 |
+| typical | 1.2 | 35.5 | 2.92 | 0.104 | 11.12 | 9.38 | -4.21 | 0.235 | 0.608 |
+| typical | 1.8 | 27.2 | 2.88 | 0.138 | 11.29 | 12.23 | -3.89 | 0.218 | 0.550 |
+| slow | 1.2 | 44.3 | 3.00 | 0.152 | 10.91 | 13.91 | -5.93 | 0.088 | 0.525 |
+| slow | 1.8 | 34.4 | 3.02 | 0.192 | 11.06 | 17.38 | -5.84 | 0.070 | 0.452 |
+| fast | 1.2 | 30.9 | 3.01 | 0.072 | 11.11 | 6.48 | -4.55 | 0.328 | 0.729 |
+| fast | 1.8 | 23.3 | 2.91 | 0.100 | 11.28 | 8.82 | -4.40 | 0.314 | 0.682 |
 
 ## Loop
 
@@ -51,15 +79,15 @@ The loop bench at ibias 1.2, 1.5 and 1.8 uA, with the hand model beside it. The 
 
 | Corner | ibias (uA) | DC gain, hand (dB) | DC gain, bench (dB) | UGF, hand (MHz) | UGF, bench (MHz) | Phase margin, hand (deg) | Phase margin, bench (deg) |
 |---|---|---|---|---|---|---|---|
-| typical | 1.2 | 69.1 | 69.1 | 4.89 | 5.09 | 69.4 | 70.3 |
-| typical | 1.5 |  | 69.9 |  | 6.96 |  | 71.9 |
-| typical | 1.8 |  | 70.4 | 8.06 | 9.38 | 72.2 | 70.2 |
-| slow | 1.2 | 66.3 | 67.0 | 3.53 | 3.54 | 73.3 | 74.8 |
-| slow | 1.5 |  | 67.7 |  | 4.80 |  | 77.8 |
-| slow | 1.8 |  | 68.1 | 5.86 | 6.45 | 77.5 | 78.1 |
-| fast | 1.2 | 71.3 | 70.2 | 6.28 | 6.69 | 64.4 | 64.2 |
-| fast | 1.5 |  | 71.1 |  | 9.00 |  | 65.4 |
-| fast | 1.8 |  | 71.7 | 10.00 | 11.84 | 67.0 | 63.7 |
+| typical | 1.2 | 70.2 | 70.1 | 4.91 | 5.37 | 75.8 | 78.4 |
+| typical | 1.5 |  | 70.9 |  | 6.71 |  | 76.4 |
+| typical | 1.8 |  | 71.4 | 7.06 | 8.02 | 72.8 | 74.5 |
+| slow | 1.2 | 67.3 | 68.0 | 3.65 | 3.85 | 82.1 | 85.5 |
+| slow | 1.5 |  | 68.6 |  | 4.89 |  | 84.1 |
+| slow | 1.8 |  | 68.9 | 5.36 | 5.93 | 79.7 | 82.5 |
+| fast | 1.2 | 72.3 | 71.3 | 6.35 | 7.22 | 70.9 | 72.3 |
+| fast | 1.5 |  | 72.1 |  | 8.87 |  | 69.9 |
+| fast | 1.8 |  | 72.7 | 8.97 | 10.47 | 67.4 | 67.8 |
 
 ## Reset mode
 
@@ -67,15 +95,15 @@ The loop bench's copy with the reset switch closed across C1.
 
 | Corner | ibias (uA) | UGF (MHz) | Phase margin (deg) |
 |---|---|---|---|
-| typical | 1.2 | 5.11 | 68.4 |
-| typical | 1.5 | 6.96 | 70.6 |
-| typical | 1.8 | 9.36 | 69.3 |
-| slow | 1.2 | 3.54 | 73.8 |
-| slow | 1.5 | 4.79 | 77.1 |
-| slow | 1.8 | 6.43 | 77.6 |
-| fast | 1.2 | 6.85 | 60.6 |
-| fast | 1.5 | 9.11 | 62.3 |
-| fast | 1.8 | 11.90 | 61.3 |
+| typical | 1.2 | 5.38 | 76.6 |
+| typical | 1.5 | 6.71 | 75.0 |
+| typical | 1.8 | 8.01 | 73.3 |
+| slow | 1.2 | 3.84 | 84.6 |
+| slow | 1.5 | 4.88 | 83.4 |
+| slow | 1.8 | 5.92 | 81.9 |
+| fast | 1.2 | 7.39 | 68.6 |
+| fast | 1.5 | 9.01 | 66.7 |
+| fast | 1.8 | 10.57 | 65.0 |
 
 ## Worst trim code
 
@@ -83,15 +111,15 @@ The loop bench at code 6, the trim code with the most capacitance on sum.
 
 | Corner | ibias (uA) | DC gain (dB) | UGF (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| typical | 1.2 | 69.2 | 5.09 | 70.2 |
-| typical | 1.5 | 70.0 | 6.96 | 71.9 |
-| typical | 1.8 | 70.5 | 9.38 | 70.2 |
-| slow | 1.2 | 67.1 | 3.55 | 74.7 |
-| slow | 1.5 | 67.7 | 4.80 | 77.7 |
-| slow | 1.8 | 68.1 | 6.45 | 78.1 |
-| fast | 1.2 | 70.3 | 6.70 | 64.1 |
-| fast | 1.5 | 71.2 | 9.00 | 65.3 |
-| fast | 1.8 | 71.8 | 11.83 | 63.7 |
+| typical | 1.2 | 70.2 | 5.37 | 78.3 |
+| typical | 1.5 | 70.9 | 6.71 | 76.4 |
+| typical | 1.8 | 71.5 | 8.02 | 74.5 |
+| slow | 1.2 | 68.1 | 3.85 | 85.4 |
+| slow | 1.5 | 68.6 | 4.89 | 84.0 |
+| slow | 1.8 | 69.0 | 5.93 | 82.4 |
+| fast | 1.2 | 71.4 | 7.22 | 72.2 |
+| fast | 1.5 | 72.2 | 8.88 | 69.8 |
+| fast | 1.8 | 72.8 | 10.47 | 67.7 |
 
 ## Supply current
 
@@ -99,9 +127,9 @@ Current from vdd, the bias branch included, at ibias 1.8 uA.
 
 | Corner | Hand (uA) | Bench (uA) |
 |---|---|---|
-| typical | 15.30 | 15.30 |
-| slow | 15.44 | 15.44 |
-| fast | 15.05 | 15.05 |
+| typical | 19.85 | 19.85 |
+| slow | 20.03 | 20.03 |
+| fast | 19.55 | 19.55 |
 
 ## Noise
 
@@ -137,13 +165,13 @@ Flicker cards of the pair's and the load's bins at the slow corner, and the kit'
 
 ## Step
 
-The step bench at ibias 1.2 uA. The slope error is the ramp against 1/(R1 C1) of the records.
+The step bench at ibias 1.2 uA. The slope error is the ramp against 1/(R1 C1) of the records. Mz's overdrive is VGS - Vth and its margin to saturation is VGS - Vth - |VDS|, each the least over the input step and the DAC pulses.
 
-| Corner | Slope error (%) | Output low (V) | Output high (V) | sum excursion (mV) | Settling error | M6 least (uA) |
-|---|---|---|---|---|---|---|
-| typical | -0.7 | 0.697 | 0.924 | 32.0 | 5.0e-05 | 2.62 |
-| slow | -24.8 | 0.649 | 0.862 | 37.2 | 5.1e-05 | 3.05 |
-| fast | +34.0 | 0.723 | 0.991 | 29.1 | 4.9e-05 | 2.09 |
+| Corner | Slope error (%) | Output low (V) | Output high (V) | sum excursion (mV) | Settling error | M6 least (uA) | Mz overdrive least (V) | Mz margin to saturation least (V) |
+|---|---|---|---|---|---|---|---|---|
+| typical | -0.8 | 0.697 | 0.922 | 28.8 | 5.0e-05 | 3.96 | 0.071 | 0.040 |
+| slow | -24.8 | 0.650 | 0.860 | 32.5 | 5.4e-05 | 4.40 | 0.120 | 0.087 |
+| fast | +34.0 | 0.724 | 0.991 | 26.1 | 4.9e-05 | 3.38 | 0.038 | 0.008 |
 
 ## Second methods
 
@@ -151,15 +179,15 @@ Gaps between the loop bench's two methods by corner and bias.
 
 | Corner | ibias (uA) | DC gain gap (dB) | UGF gap (%) | Phase margin gap (deg) |
 |---|---|---|---|---|
-| typical | 1.2 | 0.0009 | 0.0333 | 0.0069 |
-| typical | 1.5 | 0.0007 | 0.0300 | 0.0075 |
-| typical | 1.8 | 0.0003 | 0.0126 | 0.0044 |
-| slow | 1.2 | 0.0015 | 0.0039 | 0.0007 |
-| slow | 1.5 | 0.0009 | 0.0269 | 0.0050 |
-| slow | 1.8 | 0.0005 | 0.0301 | 0.0079 |
-| fast | 1.2 | 0.0006 | 0.0046 | 0.0011 |
-| fast | 1.5 | 0.0007 | 0.0217 | 0.0062 |
-| fast | 1.8 | 0.0011 | 0.0101 | 0.0037 |
+| typical | 1.2 | 0.0009 | 0.0204 | 0.0041 |
+| typical | 1.5 | 0.0006 | 0.0075 | 0.0017 |
+| typical | 1.8 | 0.0001 | 0.0196 | 0.0051 |
+| slow | 1.2 | 0.0013 | 0.0306 | 0.0045 |
+| slow | 1.5 | 0.0008 | 0.0301 | 0.0054 |
+| slow | 1.8 | 0.0000 | 0.0074 | 0.0015 |
+| fast | 1.2 | 0.0007 | 0.0316 | 0.0082 |
+| fast | 1.5 | 0.0009 | 0.0098 | 0.0028 |
+| fast | 1.8 | 0.0016 | 0.0237 | 0.0071 |
 
 ## Methods rows
 
@@ -167,20 +195,20 @@ Each methods row of the sign-off configuration with its limit, its worst gap at 
 
 | Row | Limit | Runs at ibias (uA) | Worst where it runs | Corner and ibias | Worst at any bias | Corner and ibias, any bias |
 |---|---|---|---|---|---|---|
-| `dc_gain_methods` | 0.01 dB | 1.5 | 0.0009 dB | slow, 1.5 uA | 0.0015 dB | slow, 1.2 uA |
-| `unity_gain_frequency_methods` | 0.2% | 1.5 | 0.0300% | typical, 1.5 uA | 0.0333% | typical, 1.2 uA |
-| `phase_margin_methods` | 0.1 deg | 1.5 | 0.0075 deg | typical, 1.5 uA | 0.0079 deg | slow, 1.8 uA |
+| `dc_gain_methods` | 0.01 dB | 1.5 | 0.0009 dB | fast, 1.5 uA | 0.0016 dB | fast, 1.8 uA |
+| `unity_gain_frequency_methods` | 0.2% | 1.5 | 0.0301% | slow, 1.5 uA | 0.0316% | fast, 1.2 uA |
+| `phase_margin_methods` | 0.1 deg | 1.5 | 0.0054 deg | slow, 1.5 uA | 0.0082 deg | fast, 1.2 uA |
 
 ## Least over corners and biases
 
 | Figure | Least | Corner | ibias (uA) |
 |---|---|---|---|
-| DC gain | 67.0 dB | slow | 1.2 |
-| UGF | 3.54 MHz | slow | 1.2 |
-| phase margin | 63.7 deg | fast | 1.8 |
-| phase margin, reset switch closed | 60.6 deg | fast | 1.2 |
-| UGF at code 6 | 3.55 MHz | slow | 1.2 |
-| phase margin at code 6 | 63.7 deg | fast | 1.8 |
+| DC gain | 68.0 dB | slow | 1.2 |
+| UGF | 3.85 MHz | slow | 1.2 |
+| phase margin | 67.8 deg | fast | 1.8 |
+| phase margin, reset switch closed | 65.0 deg | fast | 1.8 |
+| UGF at code 6 | 3.85 MHz | slow | 1.2 |
+| phase margin at code 6 | 67.7 deg | fast | 1.8 |
 
 ## Sizing checks
 
@@ -191,9 +219,14 @@ The hand sizing's checks, each at its worst corner.
 | 1 input noise, 10 Hz to 4 kHz | 22.2 uV | slow | 30 uV | PASS |
 | 1 hand gate noise density of M1 and M3 off .noise at 10 Hz | 16.9% | slow | 25% | PASS |
 | 2 pair headroom, VDS of M1 and M2 | 0.377 V | slow | 0.18 V | PASS |
-| 3 M6 at the mirror's current density | M6/M4 units 4, 2 M7/M5 units 4, equal |  |  | PASS |
+| 3 M6 at the mirror's current density | M6/M4 units 24/5, 2 M7/M5 units 24/5, equal |  |  | PASS |
 | 3 \|systematic offset\| + 2.3 sigma | 4.18 mV | slow | 5 mV | PASS |
-| 4 phase margin, Rz at 0.88 of 36 kohm, ibias 1.2 uA | 65.5 deg | slow | 55 deg | PASS |
-| 5 M7 sink over 2 DAC peaks and the load current, ibias 1.2 uA | 1.4 uA | fast | 0 uA | PASS |
-| loaded UGF, ibias 1.2 uA | 3.53 MHz | slow | 3.2 MHz | PASS |
-| supply current, ibias 1.8 uA | 15.4 uA | slow | 30 uA | PASS |
+| 4 phase margin at the slow and fast corners, Rz = 1/gds of Mz, ibias 1.2 and 1.8 uA | 67.4 deg | fast, ibias 1.8 uA | 55 deg | PASS |
+| 5 M7 sink over 2 DAC peaks and the load current, ibias 1.2 uA | 2.6 uA | fast | 0 uA | PASS |
+| 6 M11 at M6's current density | M9 less M12 3/4 ibias, M11 at M6's density 3/4 ibias, equal |  |  | PASS |
+| 7 replica tracking, \|V(rep) - V(first)\|, ibias 1.2 and 1.8 uA | 5.93 mV | slow, ibias 1.2 uA | 15 mV | PASS |
+| 8 Mz overdrive over the sigma of its gate drive error, (VGS - Vth)/sigma, ibias 1.2 and 1.8 uA | 6.48 sigma | fast, ibias 1.2 uA | 6 sigma | PASS |
+| 9 feed headroom, \|VDS\| - \|vdsat\| of M12, ibias 1.2 and 1.8 uA | 0.07 V | slow, ibias 1.8 uA | 0.05 V | PASS |
+| 9 sink headroom, VDS - vdsat of M9, ibias 1.2 and 1.8 uA | 0.452 V | slow, ibias 1.8 uA | 0.05 V | PASS |
+| loaded UGF, ibias 1.2 uA | 3.65 MHz | slow | 3.2 MHz | PASS |
+| supply current, ibias 1.8 uA | 20 uA | slow | 30 uA | PASS |
