@@ -99,7 +99,16 @@ class Run:
     samples: list
 
 
-def sample_folders(run, count):
+def yield_row_keys(limits_path=spice.LIMITS):
+    """Names of the yield row's parameters, which name its sample folders."""
+    try:
+        return tuple(spice.spec_row(ROW, limits_path)["at"])
+    except (KeyError, TypeError):
+        raise ReportError(f"the {ROW} row of {limits_path} has no parameters") from None
+
+
+def sample_folders(run, count, keys=None):
+    keys = yield_row_keys() if keys is None else keys
     folder = Path(run) / "spec" / "mismatch"
     if not Path(run).is_dir():
         raise ReportError(f"the run folder {run} is missing")
@@ -113,6 +122,9 @@ def sample_folders(run, count):
         match = SAMPLE_FOLDER.match(entry.name)
         if match is None:
             raise ReportError(f"{entry} is not a sample folder")
+        # the phase margin rows run the same bench without the yield row's parameters
+        if not all(f"_{key}_" in f"_{match['where']}_" for key in keys):
+            continue
         number = int(match["number"])
         if number in found:
             raise ReportError(f"sample {number} is there twice: {found[number].name} and {entry.name}")

@@ -212,6 +212,24 @@ def test_doubled_sample_fails(tmp_path, capsys):
     assert "sample 3 is there twice" in capsys.readouterr().err
 
 
+def test_other_rows_samples_are_left_out(tmp_path):
+    alone, beside = tmp_path / "alone", tmp_path / "beside"
+    assert cli(make_run(alone, good_logs()), 5, alone / "report.md") == 0
+    run = make_run(beside, good_logs())
+    for number in range(1, 7):
+        other = run / "spec" / "mismatch" / f"slow_ibias_1.5e-06_sample_{number}"
+        other.mkdir()
+        (other / "run.log").write_text(log_with(offset_v="9e-3"))
+    assert cli(run, 5, beside / "report.md") == 0
+    assert (beside / "report.md").read_text() == (alone / "report.md").read_text()
+
+
+def test_run_without_the_yield_rows_samples_fails(tmp_path, capsys):
+    run = make_run(tmp_path, good_logs(), where="slow_ibias_1.5e-06")
+    assert cli(run, 5, tmp_path / "report.md") == 1
+    assert "holds 0 samples, not the 5 asked for" in capsys.readouterr().err
+
+
 def test_missing_run_folder_fails(tmp_path, capsys):
     out = tmp_path / "report.md"
     assert cli(tmp_path / "absent", 4, out) == 1
