@@ -98,10 +98,10 @@ The first ten rows are the findings of "Design review of the integrator plan". R
      - M6 at the mirror's current density. Systematic offset plus 2.3 sigma held within 5 mV at
        the slow corner.
      - The built ``input_pair`` is common-centroid with dummies. ``make sizing``, check 3: M6
-       has four times M4's units, as 2 M7/M5 asks, and abs(systematic) + 2.3 sigma is 4.18 mV
+       has 24/5 of M4's units, as 2 M7/M5 asks, and abs(systematic) + 2.3 sigma is 4.18 mV
        at the slow corner. Sign-off runs the mismatch bench on 40 samples at the slow corner
        (row ``mismatch_yield``). ``make mismatch-500`` passes 498 of 500 samples with an offset
-       sigma of 1.782 mV ("Mismatch yield at the slow corner, 500 samples", Results).
+       sigma of 1.783 mV ("Mismatch yield at the slow corner, 500 samples", Results).
    * - 7
      - With M6 matched, the second pole sits near 2 GBW and the phase margin rests on Rz. At the
        slow corner Rz falls about 12% in silicon while 1/gm6 rises, and Rz = 1/gm6 gives 58 to

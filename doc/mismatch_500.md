@@ -7,7 +7,7 @@ The integrator's mismatch bench ran 500 fixed-seed samples at the slow corner (s
 | Item | Value |
 |---|---|
 | Command | `signoff sim signoff/integrator.toml mismatch --corner slow --samples 500 --at ibias=1.5e-6` |
-| Commit | d866d65 |
+| Commit | 2b8f3e7 |
 | Commit date | 2026-12-20 |
 | Corner | slow |
 | Samples | 500 |
@@ -17,19 +17,19 @@ The integrator's mismatch bench ran 500 fixed-seed samples at the slow corner (s
 | Figure | Value |
 |---|---|
 | Yield | 498/500 (99.6%), meets the 99% aim |
-| Offset mean | -0.056 mV |
-| Offset sigma (n-1) | 1.782 mV |
-| Least offset | -4.642 mV (sample 330) |
-| Greatest offset | 5.612 mV (sample 403) |
-| Least dc gain | 67.44 dB (sample 455) |
-| Least UGF | 4.322 MHz (sample 455) |
+| Offset mean | -0.055 mV |
+| Offset sigma (n-1) | 1.783 mV |
+| Least offset | -4.640 mV (sample 330) |
+| Greatest offset | 5.614 mV (sample 403) |
+| Least dc gain | 68.37 dB (sample 455) |
+| Least UGF | 4.123 MHz (sample 74) |
 
 ## Failed samples
 
 | Sample | Dc gain (dB) | UGF (MHz) | Offset (mV) | Missed |
 |---|---|---|---|---|
-| 368 | 67.55 | 4.503 | 5.161 | offset |
-| 403 | 67.71 | 4.796 | 5.612 | offset |
+| 368 | 68.47 | 4.378 | 5.160 | offset |
+| 403 | 68.60 | 4.643 | 5.614 | offset |
 
 ## Offset histogram
 
@@ -41,8 +41,8 @@ Bins are 0.5 mV wide and hold their lower edge. Each # is one sample.
 | -4.5 to -4.0 | 3 | ### |
 | -4.0 to -3.5 | 0 |  |
 | -3.5 to -3.0 | 14 | ############## |
-| -3.0 to -2.5 | 27 | ########################### |
-| -2.5 to -2.0 | 26 | ########################## |
+| -3.0 to -2.5 | 26 | ########################## |
+| -2.5 to -2.0 | 27 | ########################### |
 | -2.0 to -1.5 | 36 | #################################### |
 | -1.5 to -1.0 | 49 | ################################################# |
 | -1.0 to -0.5 | 58 | ########################################################## |
@@ -50,8 +50,8 @@ Bins are 0.5 mV wide and hold their lower edge. Each # is one sample.
 | 0.0 to 0.5 | 53 | ##################################################### |
 | 0.5 to 1.0 | 47 | ############################################### |
 | 1.0 to 1.5 | 34 | ################################## |
-| 1.5 to 2.0 | 43 | ########################################### |
-| 2.0 to 2.5 | 27 | ########################### |
+| 1.5 to 2.0 | 42 | ########################################## |
+| 2.0 to 2.5 | 28 | ############################ |
 | 2.5 to 3.0 | 13 | ############# |
 | 3.0 to 3.5 | 8 | ######## |
 | 3.5 to 4.0 | 9 | ######### |

@@ -270,9 +270,9 @@ to pass. The rows `phase_margin_mismatch` and `phase_margin_reset_mismatch` run 
 slow and fast corners with ibias 1.2 and 1.8 uA and ask every sample for 55 deg or more
 ("Compensation over the corners" gives the least). `make mismatch-500` runs 500 samples at the
 slow corner with ibias 1.5 uA and writes the report "Mismatch yield at the slow corner, 500
-samples". There 498 of 500 samples pass, with an offset sigma of 1.782 mV, against 1.78 mV from
+samples". There 498 of 500 samples pass, with an offset sigma of 1.783 mV, against 1.78 mV from
 the hand sizing. The two samples that fail miss on the offset only, at 2.9 and 3.2 sigma from the
-mean. The least gain and UGF of the 500 are 67.44 dB and 4.322 MHz, so the offset alone sets the
+mean. The least gain and UGF of the 500 are 68.37 dB and 4.123 MHz, so the offset alone sets the
 yield.
 
 ## Second methods
