@@ -91,8 +91,8 @@ def set_check(label, values, limit, maximum, unit, scale=1.0):
 
 
 def density_check(load_units, mirror_units=CURRENT_MIRROR["units"]):
-    """M3, M4 and M6 share one PMOS unit, and M6 needs four times M4's units because M7 sinks twice
-    the tail. M6 then runs at the mirror's current density and sits at M3's VSG."""
+    """M3, M4 and M6 share one PMOS unit. M4 carries half the tail and M6 what M7 sinks, so M6 needs
+    2 M7/M5 times M4's units. M6 then runs at the mirror's current density and sits at M3's VSG."""
     ratio = Fraction(load_units["M6"], load_units["M4"])
     wanted = 2 * Fraction(mirror_units["M7"], mirror_units["M5"])
     return Exact("3 M6 at the mirror's current density", ratio == wanted,
