@@ -7,7 +7,7 @@ The integrator's mismatch bench ran 500 fixed-seed samples at the slow corner (s
 | Item | Value |
 |---|---|
 | Command | `signoff sim signoff/integrator.toml mismatch --corner slow --samples 500 --at ibias=1.5e-6` |
-| Commit | 287206a |
+| Commit | d1f19b6 |
 | Commit date | 2026-12-20 |
 | Corner | slow |
 | Samples | 500 |
