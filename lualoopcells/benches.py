@@ -10,10 +10,10 @@ from .primitives import current_mirror, input_pair
 from .primitives.cells import render_schematic
 from .sizing.first_cells import CURRENT_MIRROR, INPUT_PAIR
 from .sizing.opamp import record as opamp_record
-from .sizing.opamp.rules import BAND
+from .sizing.opamp.rules import BAND, SWING
 from .sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
-BENCHES = ("loop", "supply", "noise", "step", "mismatch", "startup")
+BENCHES = ("loop", "supply", "noise", "step", "mismatch", "startup", "reset")
 IBIAS_A = 1.5e-6
 # Half to twice nominal takes in the specification's 1.2 to 1.8 uA with room to explore, and
 # refuses a bias typed in the wrong unit. Further out the op-amp is no longer the one its sizing
@@ -24,6 +24,9 @@ DC_STEP = 20e-6                 # V each side of the balance point, open-loop sl
 EDGE = 10e-9                    # s, source edges and twice the time step
 # start-up bench: supply ramp, the time then given to settle, and the largest time step
 STARTUP = {"ramp": 10e-6, "settle": 50e-6, "step": 20e-9}
+# reset bench: delay and edge of reset, its driver's resistance, the largest time step, and the
+# conductance that holds the output at its start level until the transient begins
+RESET = {"delay": 20e-9, "edge": 2e-9, "drive_ohms": 2e3, "step": 2e-9, "hold_siemens": 1e-3}
 # Probes of the step deck's devices on the schematic, each the least of its trace over the step and
 # the DAC pulses. Sign-off's copy leaves them out, because extraction renames the devices.
 M6_CURRENT = {"name": "m6_min_a", "vectors": ["@m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[id]"],
@@ -53,6 +56,14 @@ def step_times(ts):
     return {
         "release": ts / 2, "ramp": ts, "ramp_end": 3 * ts, "slope": (1.25 * ts, 2.75 * ts), "stop": 11.25 * ts,
     }
+
+
+def reset_times(ts):
+    """The reset bench's edges and run, and the two ends of the swing that it resets from. The
+    output is read one period after reset starts to rise."""
+    measure = RESET["delay"] + ts
+    return dict(RESET, measure=measure, stop=measure + 5 * RESET["edge"],
+                sides=[{"name": "high", "offset": SWING}, {"name": "low", "offset": -SWING}])
 
 
 def mismatch_limits(limits=spice.LIMITS):
@@ -95,6 +106,7 @@ def values(table=None):
         "pulses": [{"start": 4 * ts, "sign": 1}, {"start": 8 * ts, "sign": -1}],
         "probes": [],
         "startup": STARTUP,
+        "reset": reset_times(ts),
         "limits": mismatch_limits(),
     }
 
@@ -174,10 +186,11 @@ def check_bias(ibias):
 
 
 def alone(name, corner, folder, kit_root=None, mismatch=False, **parameters):
-    """A bench deck that runs outside sign-off at one of the specification's corners, its cells
-    written beside it. The step deck also prints its device probes here, on the schematic."""
+    """A bench deck that runs outside sign-off at a corner of the specification, named, or at a
+    Corner of one's own, its cells written beside it. The step deck also prints its device probes
+    here, on the schematic."""
     check_bench(name)
-    corner = corner_named(corner)
+    corner = corner if isinstance(corner, spice.Corner) else corner_named(corner)
     check_bias(parameters.get("ibias", IBIAS_A))
     kit_root = kit_root or kit.kit_root()
 

@@ -1,11 +1,16 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import jinja2
 
 import pytest
 
 from lualoopcells import benches, kit, spice
 from lualoopcells.sizing.opamp import record as opamp_record
+from lualoopcells.sizing.opamp import rules as opamp_rules
 
 ROWS = {"dc_gain_db": 60, "ugf_hz": 3.2e6, "pm_deg": 55}
 
@@ -244,7 +249,12 @@ ROWS_OWN = {
                                   "at": {"out_offset": [-0.45, 0.45], "ibias": [1.2e-6, 1.5e-6, 1.8e-6]}},
     "replica_startup": {"figure": "startup.vz_error_v", "max": 1e-3, "unit": "V"},
     "startup_output": {"figure": "startup.out_error_v", "max": 1e-3, "unit": "V"},
+    "reset_residue": {"figure": "reset.reset_residue_v", "max": 1e-3, "unit": "V"},
+    "reset_residue_supply_temperature": {"figure": "reset.reset_residue_v", "max": 1e-3, "unit": "V",
+                                         "at": {"vdd": [1.62, 1.98], "temp": [-40, 125]}},
 }
+# conditions that sign-off sets at every run, which a deck takes as {vdd} and the temperature
+CONDITIONS = ("vdd", "temp")
 # the specification's row whose limit each own row repeats
 SPEC_LIMIT = {"pm_deg": "phase_margin", "reset_pm_deg": "phase_margin", "dc_gain_db": "dc_gain", "ugf_hz": "unity_gain_frequency"}
 
@@ -269,7 +279,7 @@ def test_own_row_has_its_limits_corners_and_samples(config, name):
     deck = benches.render(bench)
     assert figure in benches.printed_names(deck)
     for parameter in row.get("at", {}):
-        assert f".param {parameter}=" in deck
+        assert f".param {parameter}=" in deck or parameter in CONDITIONS
     if figure in SPEC_LIMIT:
         assert row["min"] == spice.spec_row(SPEC_LIMIT[figure])["min"]
 
@@ -277,6 +287,78 @@ def test_own_row_has_its_limits_corners_and_samples(config, name):
 def test_signoff_runs_every_bench_from_the_build(config):
     assert {entry["name"]: entry["deck"] for entry in config["bench"]} == {
         name: f"build/benches/{name}.sp" for name in benches.BENCHES}
+
+
+# RESET
+CASES = Path(__file__).parent / "cases" / "reset"
+RESET_FIGURES = ["held_v", "high_offset_v", "low_offset_v", "high_residue_v", "low_residue_v", "reset_residue_v"]
+
+
+def test_reset_deck_starts_from_either_end_and_reads_one_period_after_reset():
+    deck = benches.render("reset")
+    times, ts = benches.values()["reset"], benches.values()["ts"]
+    assert f"Vreset reset_source 0 dc 0 pwl(0 0 {times['delay']:g} 0 {times['delay'] + times['edge']:g} {{vdd}})\n" in deck
+    assert times["measure"] == pytest.approx(times["delay"] + ts)
+    assert deck.index("\nop\n") < deck.index("\ntran ")
+    assert deck.count(f"at={times['measure']:g}\n") == 2
+    assert deck.index(f"alter vstart dc = {opamp_rules.SWING:g}\n") < deck.index(f"alter vstart dc = {-opamp_rules.SWING:g}\n")
+
+
+def test_reset_from_either_end_at_the_typical_corner(tmp_path, config):
+    found = spice.figures(benches.run_alone("reset", "typical", tmp_path), RESET_FIGURES)
+    assert found["high_offset_v"] == pytest.approx(opamp_rules.SWING, abs=1e-3)
+    assert found["low_offset_v"] == pytest.approx(-opamp_rules.SWING, abs=1e-3)
+    assert found["held_v"] == pytest.approx(spice.corners()["typical"].vdd / 2, abs=5e-3)
+    assert found["reset_residue_v"] == max(found["high_residue_v"], found["low_residue_v"])
+    assert found["reset_residue_v"] <= reset_limit(config)
+
+
+def reset_limit(config):
+    return next(row["max"] for row in config["spec"] if row["name"] == "reset_residue")
+
+
+def test_reset_leaves_no_charge_with_ss_devices_cold(tmp_path, config):
+    # The slow corner's transistors and passives at -40 C, where the switch has the least overdrive
+    corner = replace(spice.corners()[opamp_rules.SLOW], name="slow_cold", temp=-40.0)
+    found = spice.figures(benches.run_alone("reset", corner, tmp_path), RESET_FIGURES)
+    assert found["high_offset_v"] == pytest.approx(opamp_rules.SWING, abs=1e-3)
+    assert found["reset_residue_v"] <= reset_limit(config)
+
+
+def larger_residue(tmp_path, high, low):
+    deck = benches.render("reset")
+    lines = deck[deck.index("* the larger residue"):deck.index("echo \"reset_residue_v")] + 'echo "reset_residue_v = $&residue"'
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
+    text = environment.get_template("larger.sp.j2").render(high=high, low=low, lines=lines)
+    return spice.figures(spice.run(text, tmp_path), ["reset_residue_v"])["reset_residue_v"]
+
+
+@pytest.mark.parametrize("high, low", [(2e-3, 5e-7), (5e-7, 2e-3)])
+def test_larger_residue_in_either_order(tmp_path, high, low):
+    assert larger_residue(tmp_path, high, low) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_reset_tail_decays_with_the_switch_and_c1(tmp_path, monkeypatch):
+    # A long switch keeps the tail slow beside the op-amp, so that C1 discharges through the
+    # switch's resistance near 0 V alone. Both ends are read well inside their tails.
+    slow_switch = {"w": 1.0, "l": 4.0, "fingers": 1}
+    monkeypatch.setattr(benches, "RESET_SWITCH", slow_switch)
+    corner = spice.corners()["typical"]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
+    deck = environment.get_template("switch_resistance.sp.j2").render(
+        header=spice.header(corner, kit.kit_root()), switch=benches.SCHEMATICS["reset_switch"](None), step=1e-3)
+    ron = spice.figures(spice.run(deck, tmp_path / "switch"), ["ron_ohms"])["ron_ohms"]
+
+    times = benches.values()["reset"]
+    found = {}
+    for after in (2.5e-6, 3.5e-6):
+        measure = times["delay"] + after
+        log = benches.run_alone("reset", "typical", tmp_path / f"after_{after:g}",
+                                reset=dict(times, measure=measure, stop=measure + 5 * times["edge"]))
+        found[after] = spice.figures(log, ["high_residue_v", "low_residue_v"])
+    for side in ("high", "low"):
+        rate = math.log(found[2.5e-6][f"{side}_residue_v"] / found[3.5e-6][f"{side}_residue_v"]) / 1e-6
+        assert 1 / rate == pytest.approx(ron * benches.values()["c1_farads"], rel=0.05)
 
 
 # INTEGRATOR TABLE

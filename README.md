@@ -49,7 +49,7 @@ generators is refused in the same way. The kit is $PDK where it is set, else sky
 
 The op-amp (`ota`), the reset switch, the R1 trim bank and the integrator have schematics and no
 layout yet. The build renders them from their sizing records into build/spice, with the loop,
-supply, noise, step, mismatch and start-up benches in build/benches. The note "Op-amp" gives the
+supply, noise, step, mismatch, start-up and reset benches in build/benches. The note "Op-amp" gives the
 op-amp's design, its hand sizing and the bench figures.
 
 | Cell | Pins | Content |

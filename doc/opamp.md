@@ -253,6 +253,23 @@ corner. The slope error at the slow and fast corners is the R*C spread of the ki
 corners, which the R1 trim removes. The project row `step_settling_low_bias` holds the settling
 error at 1e-3 or less at every corner.
 
+## Reset
+
+The reset bench holds the integrator's output 0.45 V above vcm, then 0.45 V below it, with a
+conductance across C1 in series with a source, which sets the transient's operating point and
+falls to zero in its first 2 ns. Reset then rises to vdd through 2 kohm with a 2 ns edge, with
+`vin` at vcm through 1 kohm, vcm from 100 ohm and the bench's load on the output. The bench prints
+the output's distance from the level that reset holds, from an operating point with the switch
+closed, one clock period after reset starts to rise, for each end and the larger of the two. The
+rows `reset_residue` and `reset_residue_supply_temperature` hold it at 1 mV or less at the
+specification's corners, and with each corner's transistors and passives at 1.62 and 1.98 V and
+at -40 and 125 C.
+
+The nfet_01v8 switch misses at -40 C and 1.62 V. Its gate is at vdd and its source on `sum` at
+vcm, so it has VGS = vdd/2, near threshold when cold, and with the output high it saturates in
+weak inversion. One period after reset it leaves 312 mV with ss devices, 175 mV with tt and
+2.2 mV with ff. Elsewhere every residue is under 0.1 mV.
+
 ## Mismatch
 
 The mismatch bench judges one op-amp a sample. With the inductor across C1 shorted, the loop is
@@ -289,6 +306,7 @@ Every kind of figure is measured a second way at one point or more.
 | noise | the hand sum of `make sizing` | `test_noise_bench_against_the_hand_sum` |
 | R1's noise | a lone res_xhigh_po read the same way, against 4kTR | `test_lone_resistor_noise_is_its_4ktr` |
 | supply current | M3, M4, M6, M11 and M12 drain currents and ibias at the operating point | `test_supply_is_the_sum_of_its_branches` |
+| reset residue | the tail's time constant against C1 times a 1/4 um switch's resistance near 0 V, at the typical corner | `test_reset_tail_decays_with_the_switch_and_c1` |
 
 The three methods rows name no bias, so sign-off runs them at 1.5 uA only. "Op-amp figures"
 (Second methods and Methods rows) gives the gaps at every corner and bias, and each row's limit
