@@ -87,7 +87,7 @@ The first ten rows are the findings of "Design review of the integrator plan". R
        also breaks the loop at the op-amp's input and takes the last crossing there. In ``signoff run
        signoff/integrator.toml`` the rows ``unity_gain_frequency_methods`` and
        ``phase_margin_methods`` hold the two together at the nominal bias. At every corner and
-       bias they agree within 0.0316% and 0.0082 deg ("Op-amp figures", Second methods), and a
+       bias they agree within 0.0316% and 0.0083 deg ("Op-amp figures", Second methods), and a
        loop that crosses back up would part them
        (``test_last_crossing_differs_where_the_loop_rises_again``).
    * - 6
@@ -347,7 +347,7 @@ calibration) and in the integrator's schematic. Finding 15 is the bias tolerance
        gives, at the slow corner, 15.9 kohm at vcm, a drift of 908 ohm over vcm +/- Vref against
        1014 ohm (1% of the shortest tap's 101 kohm step), 8.95 pA of leakage a switch against
        10 pA, and 79.4 fF on ``sum`` at the worst code, 6, against 45 to 79 fF over the codes.
-       The bank and the reset switch leak 0.989 mV into ``sum`` through R1 against 1 mV
+       The bank and the reset switch leak 0.990 mV into ``sum`` through R1 against 1 mV
        (finding 21 of the review of the drift-robust compensation).
        At code 6 the loop bench gives 3.85 MHz and 67.7 deg at worst over the corners and
        biases ("Op-amp figures", Worst trim code), against the 3.2 MHz and 55 deg of the rows
@@ -471,7 +471,7 @@ note "Op-amp" (Compensation over the corners) gives the design that answers them
        prints each sample's phase margin in integrate and reset modes, and own rows hold it
        over 40 samples at the slow and fast corners with ibias 1.2 and 1.8 uA.
      - In the sign-off run of this commit ``phase_margin_mismatch`` and
-       ``phase_margin_reset_mismatch`` give 60.62 and 58.57 deg in their least sample, both at
+       ``phase_margin_reset_mismatch`` give 60.61 and 58.24 deg in their least sample, both at
        the fast corner with 1.8 uA in sample 31 of 40, against 55 deg. ``make sizing``, check 8:
        6.48 sigma at worst (fast, ibias 1.2 uA) against 6 sigma. The overdrive there is
        0.072 V, short of the plan's 0.15 V, and the three trials of ``test_overdrive_trial``
@@ -485,3 +485,9 @@ note "Op-amp" (Compensation over the corners) gives the design that answers them
        holds the reset-mode margin against the loop bench's
        (``test_mismatch_reset_margin_matches_the_loop_benchs``). M10 has no layout yet
        (``cell:ota``).
+   * - 21
+     - The nfet_01v8 reset switch, its VGS vdd/2, left 312 mV on C1 one period after reset from
+       vcm + 0.45 V at ss, -40 C, 1.62 V.
+     - high
+     - nfet_01v8_lvt of 1/1 um.
+     - Rows ``reset_residue`` and ``reset_residue_supply_temperature``.

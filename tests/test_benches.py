@@ -325,6 +325,29 @@ def test_reset_leaves_no_charge_with_ss_devices_cold(tmp_path, config):
     assert found["reset_residue_v"] <= reset_limit(config)
 
 
+def half_period_residue(folder, seed=None):
+    """The larger residue half a period after reset with ss devices at -40 C, 1.62 V and ibias
+    1.2 uA, in one mismatch sample where a seed is given."""
+    corner = replace(spice.corners()[opamp_rules.SLOW], name="slow_cold", temp=-40.0)
+    times = benches.values()["reset"]
+    measure = times["delay"] + benches.values()["ts"] / 2
+    deck = benches.alone("reset", corner, folder, mismatch=seed is not None, ibias=1.2e-6,
+                         reset=dict(times, measure=measure, stop=measure + 5 * times["edge"]))
+    if seed is not None:
+        deck = deck.replace("\n.control\n", f"\n.option seed={seed}\n.control\n", 1)
+    return spice.figures(spice.run(deck, folder), RESET_FIGURES)["reset_residue_v"]
+
+
+# The switch is sized to bring C1 within 1e-3 of the swing by half a period, with room left in
+# the period for the rest of reset.
+def test_reset_settles_by_half_a_period_with_ss_devices_cold_and_ibias_low(tmp_path):
+    assert half_period_residue(tmp_path) <= 1e-3 * 2 * opamp_rules.SWING
+
+
+def test_reset_settles_by_half_a_period_in_mismatch_sample_31(tmp_path):
+    assert half_period_residue(tmp_path, seed=31) <= 1e-3 * 2 * opamp_rules.SWING
+
+
 def larger_residue(tmp_path, high, low):
     deck = benches.render("reset")
     lines = deck[deck.index("* the larger residue"):deck.index("echo \"reset_residue_v")] + 'echo "reset_residue_v = $&residue"'
@@ -341,7 +364,7 @@ def test_larger_residue_in_either_order(tmp_path, high, low):
 def test_reset_tail_decays_with_the_switch_and_c1(tmp_path, monkeypatch):
     # A long switch keeps the tail slow beside the op-amp, so that C1 discharges through the
     # switch's resistance near 0 V alone. Both ends are read well inside their tails.
-    slow_switch = {"w": 1.0, "l": 4.0, "fingers": 1}
+    slow_switch = {"model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 4.0, "fingers": 1}
     monkeypatch.setattr(benches, "RESET_SWITCH", slow_switch)
     corner = spice.corners()["typical"]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)

@@ -396,13 +396,27 @@ def test_readme_schematic_cells_follow_their_records(loop):
             f"({NUMBER_WORDS[nulling['units']['M10']]} unit) and the replica's sink M9 ({ota['sink']['units']} units "
             f"of {CURRENT_MIRROR['unit_w']:g}/{CURRENT_MIRROR['l']:g} um)") in text
     assert nulling["units"]["M10"] == 1, "the README quotes one unit of M10"
-    assert f"one nfet_01v8, {RESET_SWITCH['w']:g}/{RESET_SWITCH['l']:g} um" in text
+    assert (f"one {RESET_SWITCH['model'].removeprefix('sky130_fd_pr__')}, "
+            f"{RESET_SWITCH['w']:g}/{RESET_SWITCH['l']:g} um") in text
     assert (f"one nfet_01v8 of {TRIM_SWITCH['w']:g}/{TRIM_SWITCH['l']:g} um in "
             f"{NUMBER_WORDS[TRIM_SWITCH['fingers']]} fingers") in text
     assert (f"C1 of {passives.units_for(table.c[0])} MiM units of {passives.UNIT_W:g} x {passives.UNIT_L:g} um"
             in text)
     assert f"the nominal tap keeps R1 at {table.r[0] / 1e6:g} Mohm" in text
     assert f"within half a {passives.GRID * 1e3:g} nm grid step" in text
+
+
+def test_readme_integrator_pins():
+    from lualoopcells.cells import integrator
+
+    rows = markdown_rows(README.read_text(), "| Pin | Direction | Function |")
+    listed = [name for cells in rows for name in cells[0].replace(" to ", ", ").split(", ")]
+    assert listed == integrator.pins(["trim0", "trimN-1"])
+    functions = {cells[0]: cells[2] for cells in rows}
+    period = 1 / FS_HZ
+    assert integrator.values()["ts"] == pytest.approx(period)
+    assert f"held high for one clock period ({period * 1e6:.3f} us) before each conversion" in functions["reset"]
+    assert f"{supply_range()[0]:g} V to {supply_range()[1]:g} V" in functions["vdd, vss"]
 
 
 def test_readme_trim_follows_its_record():
@@ -971,7 +985,8 @@ SIZING_TESTS = ROOT / "tests" / "test_opamp_sizing.py"
 FIGURE_UNIT = re.compile(r"^(.+) \((.+)\)$")
 AIMS = {"Phase margin": "phase margin", "Unity-gain frequency": "UGF", "DC gain": "DC gain"}
 SIGNOFF_ROWS = ("dc_gain_output_swing", "unity_gain_frequency_output_swing", "phase_margin_output_swing",
-                "phase_margin_mismatch", "phase_margin_reset_mismatch", "replica_startup", "startup_output")
+                "phase_margin_mismatch", "phase_margin_reset_mismatch", "replica_startup", "startup_output",
+                "reset_residue", "reset_residue_supply_temperature")
 MISMATCH_ROWS = ("phase_margin_mismatch", "phase_margin_reset_mismatch")
 
 

@@ -16,7 +16,7 @@ from lualoopcells.sizing import reset_switch as reset_record
 from lualoopcells.sizing.opamp import record as opamp_record
 from lualoopcells.sizing.switches import RESET_SWITCH, TRIM_SWITCH
 
-MOS = re.compile(r"^X\S+ (?:\S+ ){4}sky130_fd_pr__[np]fet_01v8 (.*)$", re.M)
+MOS = re.compile(r"^X\S+ (?:\S+ ){4}sky130_fd_pr__[np]fet_01v8(?:_lvt)? (.*)$", re.M)
 CASES = Path(__file__).parent / "cases" / "trim_bank"
 
 
@@ -152,15 +152,23 @@ def test_garbled_ota_record_file_is_refused(tmp_path):
 
 
 # RESET SWITCH AND INTEGRATOR
-def test_reset_switch_sizes():
+def test_reset_switch_sizes(netlists):
     device = reset_record.device(RESET_SWITCH)
-    assert (device.w, device.l, device.drain, device.source, device.gate) == (1.0, 0.5, "d", "s", "g")
+    assert (device.w, device.l, device.drain, device.source, device.gate) == (1.0, 1.0, "d", "s", "g")
+    assert "XM1 d g s b sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 " in netlists["reset_switch"]
 
 
-@pytest.mark.parametrize("field, value", [("l", 0.1), ("w", "wide"), ("fingers", 0)])
+@pytest.mark.parametrize("field, value", [("l", 0.1), ("w", "wide"), ("fingers", 0), ("model", "nfet_01v8_lvt"),
+                                          ("model", "sky130_fd_pr__pfet_01v8")])
 def test_bad_reset_switch_record_is_refused(field, value):
     with pytest.raises(RecordError):
         reset_record.check(dict(RESET_SWITCH, **{field: value}))
+
+
+def test_reset_switch_record_without_its_model_is_refused():
+    record = {key: value for key, value in RESET_SWITCH.items() if key != "model"}
+    with pytest.raises(RecordError, match="missing model"):
+        reset_record.check(record)
 
 
 def test_integrator_follows_the_passives_table(netlists):

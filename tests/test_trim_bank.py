@@ -245,6 +245,12 @@ def test_recorded_switch_meets_every_check(slow_bank):
     assert all(check.passed for check in found), [check.text() for check in found]
 
 
+def test_review_quotes_the_leakage_on_sum(slow_bank):
+    review = " ".join((CONFIG.parents[1] / "doc" / "design_review.rst").read_text().split())
+    millivolts = slow_bank.total_leakage * passives.R1 * 1e3
+    assert f"The bank and the reset switch leak {millivolts:.3f} mV into ``sum`` through R1" in review
+
+
 # LOOK-UP WITH SS DEVICES COLD
 @pytest.fixture(scope="module")
 def cold_bank(tmp_path_factory):

@@ -1,10 +1,15 @@
 # RESET SWITCH
-# One nfet_01v8 across C1. A PMOS half would never turn on near vcm. Its leakage at 125 C is the
-# junction's, about 13 pA against 10 pA whatever L is, and it integrates on C1 for a whole
-# conversion (cell:reset_switch in signoff/pending).
+# One nfet_01v8_lvt across C1. A PMOS half would never turn on near vcm. The gate is at vdd and
+# the source on sum at vcm, so an nfet_01v8 has only vdd/2 of VGS, is near threshold at -40 C and
+# 1.62 V, and saturates in weak inversion from the top of the swing. The lower threshold clears C1
+# from either end within one clock period of reset (rows reset_residue*). L is 1 um rather than
+# 0.5 um because the closed switch's lower resistance takes phase margin in reset mode at the fast
+# corner. Its junctions' leakage at 125 C counts in the leakage on sum
+# (.venv/bin/python -m lualoopcells.sizing.trim_bank).
 RESET_SWITCH = {
+    "model": "sky130_fd_pr__nfet_01v8_lvt",
     "w": 1.0,
-    "l": 0.5,
+    "l": 1.0,
     "fingers": 1,
 }
 

@@ -107,7 +107,7 @@ def deck(corner, header, record, found, switch=TRIM_SWITCH):
     _, taps, nominal = trim_record.check(record)
     # the same cell netlists the build writes
     cells = (render("trim_bank.spice.j2", **trim_record.parts(record, switch))
-             + render("reset_switch.spice.j2", device=reset_switch.device(RESET_SWITCH)))
+             + render("reset_switch.spice.j2", **reset_switch.parts(RESET_SWITCH)))
     return render("lookup/trim_bank.sp.j2", corner=corner.name, header=header, cells=cells, gmin=GMIN,
                   vref=passives.VREF, candidates=[candidate.device for candidate in found], sides=SIDES,
                   shortest=trim_record.lengths(record)[0], codes=list(range(taps)), nominal=nominal,

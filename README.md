@@ -55,9 +55,22 @@ op-amp's design, its hand sizing and the bench figures.
 | Cell | Pins | Content |
 |---|---|---|
 | ota | inp, inn, out, ibias, vdd, vss | `input_pair` and `current_mirror`, the PMOS load M3/M4, second stage M6, replica M11 and feed M12 (0.65/1.8 um units, 5, 5, 24, 3 and 3), Cc of four 11 um MiM units, and the nulling device Mz (three nfet_01v8_lvt units of 0.7/1.9 um in triode) with its gate diode M10 (one unit) and the replica's sink M9 (6 units of 0.5/2 um) (lualoopcells/sizing/ota.json) |
-| reset_switch | d, s, g, b | one nfet_01v8, 1/0.5 um (lualoopcells/sizing/switches.py) |
+| reset_switch | d, s, g, b | one nfet_01v8_lvt, 1/1 um (lualoopcells/sizing/switches.py) |
 | trim_bank | vin, sum, trim0 to trimN-1, vss | R1 as a string of res_xhigh_po_0p69 segments from vin to the last of N taps, and one nfet_01v8 of 2.1/0.15 um in two fingers from each tap to sum (lualoopcells/sizing/trim.json, switches.py) |
 | integrator | vin, sum, out, vcm, reset, ibias, trim0 to trimN-1, vdd, vss | the op-amp with its + input at vcm, the trim bank as R1 from vin to sum, C1 of 16 MiM units of 10 x 10 um from sum to out, and the reset switch across C1 |
+
+The integrator's pins:
+
+| Pin | Direction | Function |
+|---|---|---|
+| vin | input | signal input, through R1 |
+| sum | inout | virtual ground, where the DAC current enters |
+| out | output | integrator output |
+| vcm | input | reference at vdd/2 |
+| reset | input | high closes the switch across C1; held high for one clock period (3.125 us) before each conversion |
+| ibias | input | 1.5 uA +/-20% bias current sunk by the block |
+| trim0 to trimN-1 | input | R1's tap select, one line a tap |
+| vdd, vss | supply | 1.62 V to 1.98 V; vss is the only substrate tie |
 
 The model's trim record, lualoopcells/sizing/trim.json, gives the number of taps N, the ratio
 between neighbouring taps and the nominal code. Tap j lies R1 step^(j - nominal) from vin, so the

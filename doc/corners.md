@@ -36,11 +36,11 @@ A figure below its limit fails the run. An aim is a target with margin and is on
 | Corner | Output | DC gain (dB) | Where | Unity-gain frequency (MHz) | Where | Phase margin (deg) | Where |
 |---|---|---|---|---|---|---|---|
 | typical | vcm - 0.45 V | 67.83 | res low, cap nominal, 1.2 uA | 5.362 | res high, cap high, 1.2 uA | 67.99 | res high, cap low, 1.8 uA |
-| typical | vcm | 69.17 | res low, cap low, 1.2 uA | 4.926 | res low, cap high, 1.2 uA | 68.67 | res high, cap low, 1.8 uA |
-| typical | vcm + 0.45 V | 69.56 | res low, cap low, 1.2 uA | 4.662 | res low, cap high, 1.2 uA | 68.87 | res high, cap low, 1.8 uA |
+| typical | vcm | 69.17 | res low, cap low, 1.2 uA | 4.926 | res low, cap high, 1.2 uA | 68.68 | res high, cap low, 1.8 uA |
+| typical | vcm + 0.45 V | 69.56 | res low, cap low, 1.2 uA | 4.663 | res low, cap high, 1.2 uA | 68.87 | res high, cap low, 1.8 uA |
 | slow | vcm - 0.45 V | 63.17 | res low, cap low, 1.2 uA | 4.157 | res high, cap high, 1.2 uA | 71.24 | res high, cap low, 1.8 uA |
 | slow | vcm | 64.98 | res low, cap low, 1.2 uA | 3.786 | res low, cap high, 1.2 uA | 71.88 | res high, cap low, 1.8 uA |
 | slow | vcm + 0.45 V | 64.8 | res low, cap low, 1.2 uA | 3.545 | res low, cap high, 1.2 uA | 72.11 | res high, cap low, 1.8 uA |
-| fast | vcm - 0.45 V | 71.16 | res low, cap low, 1.2 uA | 6.897 | res high, cap high, 1.2 uA | 66.36 | res high, cap low, 1.8 uA |
+| fast | vcm - 0.45 V | 71.16 | res low, cap low, 1.2 uA | 6.898 | res high, cap high, 1.2 uA | 66.36 | res high, cap low, 1.8 uA |
 | fast | vcm | 72.2 | res low, cap low, 1.2 uA | 6.231 | res low, cap high, 1.2 uA | 67.31 | res high, cap low, 1.8 uA |
 | fast | vcm + 0.45 V | 72.67 | res low, cap low, 1.2 uA | 5.826 | res low, cap high, 1.2 uA | 67.59 | res high, cap low, 1.8 uA |

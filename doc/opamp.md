@@ -149,18 +149,20 @@ Sign-off holds the loop figures with the output 0.45 V either side of vcm, and t
 of each of 40 mismatch samples at the slow and fast corners with ibias 1.2 and 1.8 uA, in
 integrate and reset modes. Mz's gate hangs from the replica, so the start-up bench ramps vdd from
 zero in 10 us with the integrator held in reset and ibias flowing, and reads `vz` and the output
-50 us later against their operating points. The sign-off run of this commit gives, on the
-schematic:
+50 us later against their operating points. The reset bench reads what one period of reset
+leaves on C1 (Reset). The sign-off run of this commit gives, on the schematic:
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
 | `dc_gain_output_swing` | 66.26 dB | slow, 1.2 uA, vcm - 0.45 V | 60 dB or more |
 | `unity_gain_frequency_output_swing` | 3.635 MHz | slow, 1.2 uA, vcm + 0.45 V | 3.2 MHz or more |
 | `phase_margin_output_swing` | 66.50 deg | fast, 1.8 uA, vcm - 0.45 V | 55 deg or more |
-| `phase_margin_mismatch` | 60.62 deg | fast, 1.8 uA, sample 31 of 40 | 55 deg or more |
-| `phase_margin_reset_mismatch` | 58.57 deg | fast, 1.8 uA, sample 31 of 40 | 55 deg or more |
+| `phase_margin_mismatch` | 60.61 deg | fast, 1.8 uA, sample 31 of 40 | 55 deg or more |
+| `phase_margin_reset_mismatch` | 58.24 deg | fast, 1.8 uA, sample 31 of 40 | 55 deg or more |
 | `replica_startup` | 1.9e-7 V | typical | 1 mV or less |
 | `startup_output` | 4.2e-8 V | typical | 1 mV or less |
+| `reset_residue` | 1.3e-7 V | typical | 1 mV or less |
+| `reset_residue_supply_temperature` | 2.7e-7 V | slow, 1.98 V, -40 C | 1 mV or less |
 
 At the slow corner every mismatch sample keeps a far larger margin. The planted fault tail_half
 halves M5, which also halves M12's feed, and in the same run the phase margin falls to 30 deg at
@@ -185,7 +187,7 @@ The widest gap is at the fast corner with ibias 1.8 uA, where the hand model giv
 more than a fifth or in sign.
 
 The worst phase margin over the bias tolerance is 67.8 deg, at the fast corner with ibias
-1.8 uA. With the reset switch closed it is 65.0 deg, at the fast corner with ibias 1.8 uA.
+1.8 uA. With the reset switch closed it is 64.5 deg, at the fast corner with ibias 1.8 uA.
 
 ## How the loop bench measures
 
@@ -265,10 +267,18 @@ rows `reset_residue` and `reset_residue_supply_temperature` hold it at 1 mV or l
 specification's corners, and with each corner's transistors and passives at 1.62 and 1.98 V and
 at -40 and 125 C.
 
-The nfet_01v8 switch misses at -40 C and 1.62 V. Its gate is at vdd and its source on `sum` at
-vcm, so it has VGS = vdd/2, near threshold when cold, and with the output high it saturates in
-weak inversion. One period after reset it leaves 312 mV with ss devices, 175 mV with tt and
-2.2 mV with ff. Elsewhere every residue is under 0.1 mV.
+The switch is an nfet_01v8_lvt of 1/1 um. Its gate is at vdd and its source on `sum` at vcm, so
+it has vdd/2 of VGS, less its body effect. An nfet_01v8 there is near threshold at -40 C and
+1.62 V and saturates in weak inversion from the top of the swing. With the lower threshold, C1
+comes within 1e-3 of the swing (0.9 mV) by half a period with ss devices at -40 C, 1.62 V and
+ibias 1.2 uA (`test_reset_settles_by_half_a_period_with_ss_devices_cold_and_ibias_low`).
+Mismatch sample 31 misses that by a few hundredths of a millivolt, a listed miss
+(`test_reset_settles_by_half_a_period_in_mismatch_sample_31`). After the switch closes from the
+low end the op-amp rings in large signal before it settles, with the nfet_01v8 switch as well. One
+period after reset the residues of the sign-off run (Compensation over the corners) lie at
+ngspice's settling floor, under 1 uV. The length is 1 um because the closed switch also sits in
+the op-amp's loop in reset mode, where a shorter switch takes phase margin at the fast corner and
+a longer one settles more slowly.
 
 ## Mismatch
 

@@ -86,7 +86,7 @@ The loop bench at ibias 1.2, 1.5 and 1.8 uA, with the hand model beside it. The 
 | slow | 1.5 |  | 68.6 |  | 4.89 |  | 84.1 |
 | slow | 1.8 |  | 68.9 | 5.36 | 5.93 | 79.7 | 82.5 |
 | fast | 1.2 | 72.3 | 71.3 | 6.35 | 7.22 | 70.9 | 72.3 |
-| fast | 1.5 |  | 72.1 |  | 8.87 |  | 69.9 |
+| fast | 1.5 |  | 72.1 |  | 8.88 |  | 69.9 |
 | fast | 1.8 |  | 72.7 | 8.97 | 10.47 | 67.4 | 67.8 |
 
 ## Reset mode
@@ -95,15 +95,15 @@ The loop bench's copy with the reset switch closed across C1.
 
 | Corner | ibias (uA) | UGF (MHz) | Phase margin (deg) |
 |---|---|---|---|
-| typical | 1.2 | 5.38 | 76.6 |
-| typical | 1.5 | 6.71 | 75.0 |
-| typical | 1.8 | 8.01 | 73.3 |
-| slow | 1.2 | 3.84 | 84.6 |
-| slow | 1.5 | 4.88 | 83.4 |
-| slow | 1.8 | 5.92 | 81.9 |
-| fast | 1.2 | 7.39 | 68.6 |
-| fast | 1.5 | 9.01 | 66.7 |
-| fast | 1.8 | 10.57 | 65.0 |
+| typical | 1.2 | 5.42 | 75.8 |
+| typical | 1.5 | 6.74 | 74.2 |
+| typical | 1.8 | 8.03 | 72.7 |
+| slow | 1.2 | 3.85 | 83.9 |
+| slow | 1.5 | 4.88 | 82.8 |
+| slow | 1.8 | 5.92 | 81.4 |
+| fast | 1.2 | 7.44 | 68.1 |
+| fast | 1.5 | 9.06 | 66.2 |
+| fast | 1.8 | 10.61 | 64.5 |
 
 ## Worst trim code
 
@@ -169,9 +169,9 @@ The step bench at ibias 1.2 uA. The slope error is the ramp against 1/(R1 C1) of
 
 | Corner | Slope error (%) | Output low (V) | Output high (V) | sum excursion (mV) | Settling error | M6 least (uA) | Mz overdrive least (V) | Mz margin to saturation least (V) |
 |---|---|---|---|---|---|---|---|---|
-| typical | -0.8 | 0.697 | 0.922 | 28.8 | 5.0e-05 | 3.96 | 0.071 | 0.040 |
-| slow | -24.8 | 0.650 | 0.860 | 32.5 | 5.4e-05 | 4.40 | 0.120 | 0.087 |
-| fast | +34.0 | 0.724 | 0.991 | 26.1 | 4.9e-05 | 3.38 | 0.038 | 0.008 |
+| typical | -0.8 | 0.698 | 0.922 | 28.8 | 5.1e-05 | 3.96 | 0.071 | 0.040 |
+| slow | -24.8 | 0.651 | 0.860 | 32.5 | 5.3e-05 | 4.40 | 0.120 | 0.087 |
+| fast | +34.0 | 0.725 | 0.991 | 26.1 | 4.9e-05 | 3.38 | 0.038 | 0.008 |
 
 ## Second methods
 
@@ -179,15 +179,15 @@ Gaps between the loop bench's two methods by corner and bias.
 
 | Corner | ibias (uA) | DC gain gap (dB) | UGF gap (%) | Phase margin gap (deg) |
 |---|---|---|---|---|
-| typical | 1.2 | 0.0009 | 0.0204 | 0.0041 |
-| typical | 1.5 | 0.0006 | 0.0075 | 0.0017 |
-| typical | 1.8 | 0.0001 | 0.0196 | 0.0051 |
+| typical | 1.2 | 0.0009 | 0.0205 | 0.0042 |
+| typical | 1.5 | 0.0006 | 0.0077 | 0.0018 |
+| typical | 1.8 | 0.0001 | 0.0197 | 0.0051 |
 | slow | 1.2 | 0.0013 | 0.0306 | 0.0045 |
-| slow | 1.5 | 0.0008 | 0.0301 | 0.0054 |
-| slow | 1.8 | 0.0000 | 0.0074 | 0.0015 |
-| fast | 1.2 | 0.0007 | 0.0316 | 0.0082 |
-| fast | 1.5 | 0.0009 | 0.0098 | 0.0028 |
-| fast | 1.8 | 0.0016 | 0.0237 | 0.0071 |
+| slow | 1.5 | 0.0008 | 0.0300 | 0.0054 |
+| slow | 1.8 | 0.0000 | 0.0073 | 0.0015 |
+| fast | 1.2 | 0.0007 | 0.0316 | 0.0083 |
+| fast | 1.5 | 0.0009 | 0.0097 | 0.0027 |
+| fast | 1.8 | 0.0016 | 0.0237 | 0.0072 |
 
 ## Methods rows
 
@@ -196,8 +196,8 @@ Each methods row of the sign-off configuration with its limit, its worst gap at 
 | Row | Limit | Runs at ibias (uA) | Worst where it runs | Corner and ibias | Worst at any bias | Corner and ibias, any bias |
 |---|---|---|---|---|---|---|
 | `dc_gain_methods` | 0.01 dB | 1.5 | 0.0009 dB | fast, 1.5 uA | 0.0016 dB | fast, 1.8 uA |
-| `unity_gain_frequency_methods` | 0.2% | 1.5 | 0.0301% | slow, 1.5 uA | 0.0316% | fast, 1.2 uA |
-| `phase_margin_methods` | 0.1 deg | 1.5 | 0.0054 deg | slow, 1.5 uA | 0.0082 deg | fast, 1.2 uA |
+| `unity_gain_frequency_methods` | 0.2% | 1.5 | 0.0300% | slow, 1.5 uA | 0.0316% | fast, 1.2 uA |
+| `phase_margin_methods` | 0.1 deg | 1.5 | 0.0054 deg | slow, 1.5 uA | 0.0083 deg | fast, 1.2 uA |
 
 ## Least over corners and biases
 
@@ -206,7 +206,7 @@ Each methods row of the sign-off configuration with its limit, its worst gap at 
 | DC gain | 68.0 dB | slow | 1.2 |
 | UGF | 3.85 MHz | slow | 1.2 |
 | phase margin | 67.8 deg | fast | 1.8 |
-| phase margin, reset switch closed | 65.0 deg | fast | 1.8 |
+| phase margin, reset switch closed | 64.5 deg | fast | 1.8 |
 | UGF at code 6 | 3.85 MHz | slow | 1.2 |
 | phase margin at code 6 | 67.7 deg | fast | 1.8 |
 
