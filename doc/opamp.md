@@ -299,7 +299,7 @@ slow and fast corners with ibias 1.2 and 1.8 uA and ask every sample for 55 deg 
 slow corner with ibias 1.5 uA and writes the report "Mismatch yield at the slow corner, 500
 samples". There 498 of 500 samples pass, with an offset sigma of 1.783 mV, against 1.78 mV from
 the hand sizing. The two samples that fail miss on the offset only, at 2.9 and 3.2 sigma from the
-mean. The least gain and UGF of the 500 are 68.37 dB and 4.123 MHz, so the offset alone sets the
+mean. The least gain and UGF of the 500 are 68.36 dB and 4.124 MHz, so the offset alone sets the
 yield.
 
 ## Second methods
