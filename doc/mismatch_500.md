@@ -7,7 +7,7 @@ The integrator's mismatch bench ran 500 fixed-seed samples at the slow corner (s
 | Item | Value |
 |---|---|
 | Command | `signoff sim signoff/integrator.toml mismatch --corner slow --samples 500 --at ibias=1.5e-6` |
-| Commit | d1f19b6 |
+| Commit | aaf7d40 |
 | Commit date | 2026-12-20 |
 | Corner | slow |
 | Samples | 500 |
@@ -21,15 +21,15 @@ The integrator's mismatch bench ran 500 fixed-seed samples at the slow corner (s
 | Offset sigma (n-1) | 1.783 mV |
 | Least offset | -4.640 mV (sample 330) |
 | Greatest offset | 5.614 mV (sample 403) |
-| Least dc gain | 68.37 dB (sample 455) |
-| Least UGF | 4.123 MHz (sample 74) |
+| Least dc gain | 68.36 dB (sample 455) |
+| Least UGF | 4.124 MHz (sample 74) |
 
 ## Failed samples
 
 | Sample | Dc gain (dB) | UGF (MHz) | Offset (mV) | Missed |
 |---|---|---|---|---|
-| 368 | 68.47 | 4.378 | 5.160 | offset |
-| 403 | 68.60 | 4.643 | 5.614 | offset |
+| 368 | 68.46 | 4.378 | 5.160 | offset |
+| 403 | 68.61 | 4.644 | 5.614 | offset |
 
 ## Offset histogram
 
