@@ -58,10 +58,10 @@ def step_times(ts):
     }
 
 
-def reset_times(ts):
+def reset_times(ts, after=None):
     """The reset bench's edges and run, and the two ends of the swing that it resets from. The
-    output is read one period after reset starts to rise."""
-    measure = RESET["delay"] + ts
+    output is read one period after reset starts to rise, or after the time given."""
+    measure = RESET["delay"] + (ts if after is None else after)
     return dict(RESET, measure=measure, stop=measure + 5 * RESET["edge"],
                 sides=[{"name": "high", "offset": SWING}, {"name": "low", "offset": -SWING}])
 

@@ -1,7 +1,6 @@
 import math
 import re
 import tomllib
-from dataclasses import replace
 from pathlib import Path
 
 import jinja2
@@ -11,6 +10,7 @@ import pytest
 from lualoopcells import benches, kit, spice
 from lualoopcells.sizing.opamp import record as opamp_record
 from lualoopcells.sizing.opamp import rules as opamp_rules
+from lualoopcells.sizing.trim_bank import cold
 
 ROWS = {"dc_gain_db": 60, "ugf_hz": 3.2e6, "pm_deg": 55}
 
@@ -294,11 +294,17 @@ CASES = Path(__file__).parent / "cases" / "reset"
 RESET_FIGURES = ["held_v", "high_offset_v", "low_offset_v", "high_residue_v", "low_residue_v", "reset_residue_v"]
 
 
+def case_deck(name, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
+    return environment.get_template(name).render(**values)
+
+
 def test_reset_deck_starts_from_either_end_and_reads_one_period_after_reset():
     deck = benches.render("reset")
     times, ts = benches.values()["reset"], benches.values()["ts"]
     assert f"Vreset reset_source 0 dc 0 pwl(0 0 {times['delay']:g} 0 {times['delay'] + times['edge']:g} {{vdd}})\n" in deck
     assert times["measure"] == pytest.approx(times["delay"] + ts)
+    assert benches.reset_times(ts, after=ts / 2)["measure"] == pytest.approx(times["delay"] + ts / 2)
     assert deck.index("\nop\n") < deck.index("\ntran ")
     assert deck.count(f"at={times['measure']:g}\n") == 2
     assert deck.index(f"alter vstart dc = {opamp_rules.SWING:g}\n") < deck.index(f"alter vstart dc = {-opamp_rules.SWING:g}\n")
@@ -319,8 +325,7 @@ def reset_limit(config):
 
 def test_reset_leaves_no_charge_with_ss_devices_cold(tmp_path, config):
     # The slow corner's transistors and passives at -40 C, where the switch has the least overdrive
-    corner = replace(spice.corners()[opamp_rules.SLOW], name="slow_cold", temp=-40.0)
-    found = spice.figures(benches.run_alone("reset", corner, tmp_path), RESET_FIGURES)
+    found = spice.figures(benches.run_alone("reset", cold(spice.corners()), tmp_path), RESET_FIGURES)
     assert found["high_offset_v"] == pytest.approx(opamp_rules.SWING, abs=1e-3)
     assert found["reset_residue_v"] <= reset_limit(config)
 
@@ -328,11 +333,8 @@ def test_reset_leaves_no_charge_with_ss_devices_cold(tmp_path, config):
 def half_period_residue(folder, seed=None):
     """The larger residue half a period after reset with ss devices at -40 C, 1.62 V and ibias
     1.2 uA, in one mismatch sample where a seed is given."""
-    corner = replace(spice.corners()[opamp_rules.SLOW], name="slow_cold", temp=-40.0)
-    times = benches.values()["reset"]
-    measure = times["delay"] + benches.values()["ts"] / 2
-    deck = benches.alone("reset", corner, folder, mismatch=seed is not None, ibias=1.2e-6,
-                         reset=dict(times, measure=measure, stop=measure + 5 * times["edge"]))
+    deck = benches.alone("reset", cold(spice.corners()), folder, mismatch=seed is not None, ibias=1.2e-6,
+                         reset=benches.reset_times(benches.values()["ts"], after=benches.values()["ts"] / 2))
     if seed is not None:
         deck = deck.replace("\n.control\n", f"\n.option seed={seed}\n.control\n", 1)
     return spice.figures(spice.run(deck, folder), RESET_FIGURES)["reset_residue_v"]
@@ -351,8 +353,7 @@ def test_reset_settles_by_half_a_period_in_mismatch_sample_31(tmp_path):
 def larger_residue(tmp_path, high, low):
     deck = benches.render("reset")
     lines = deck[deck.index("* the larger residue"):deck.index("echo \"reset_residue_v")] + 'echo "reset_residue_v = $&residue"'
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
-    text = environment.get_template("larger.sp.j2").render(high=high, low=low, lines=lines)
+    text = case_deck("larger.sp.j2", high=high, low=low, lines=lines)
     return spice.figures(spice.run(text, tmp_path), ["reset_residue_v"])["reset_residue_v"]
 
 
@@ -367,17 +368,14 @@ def test_reset_tail_decays_with_the_switch_and_c1(tmp_path, monkeypatch):
     slow_switch = {"model": "sky130_fd_pr__nfet_01v8", "w": 1.0, "l": 4.0, "fingers": 1}
     monkeypatch.setattr(benches, "RESET_SWITCH", slow_switch)
     corner = spice.corners()["typical"]
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
-    deck = environment.get_template("switch_resistance.sp.j2").render(
-        header=spice.header(corner, kit.kit_root()), switch=benches.SCHEMATICS["reset_switch"](None), step=1e-3)
+    deck = case_deck("switch_resistance.sp.j2", header=spice.header(corner, kit.kit_root()),
+                     switch=benches.SCHEMATICS["reset_switch"](None), step=1e-3)
     ron = spice.figures(spice.run(deck, tmp_path / "switch"), ["ron_ohms"])["ron_ohms"]
 
-    times = benches.values()["reset"]
     found = {}
     for after in (2.5e-6, 3.5e-6):
-        measure = times["delay"] + after
         log = benches.run_alone("reset", "typical", tmp_path / f"after_{after:g}",
-                                reset=dict(times, measure=measure, stop=measure + 5 * times["edge"]))
+                                reset=benches.reset_times(benches.values()["ts"], after=after))
         found[after] = spice.figures(log, ["high_residue_v", "low_residue_v"])
     for side in ("high", "low"):
         rate = math.log(found[2.5e-6][f"{side}_residue_v"] / found[3.5e-6][f"{side}_residue_v"]) / 1e-6
