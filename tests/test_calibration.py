@@ -1,18 +1,21 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 
 from lualoopcells.model import calibration
-from lualoopcells.model.calibration import (CalibrationError, SpanPoint, Trim, calibrate, check_reading, chip,
-                                            choose_trim, drifted, interval_kelvin, load_trim, pick, recalibrate, span,
-                                            span_summary)
+from lualoopcells.kit import kit_root
+from lualoopcells.model.calibration import (R_PROCESS, R_TEMPERATURE, CalibrationError, SpanPoint, Trim, calibrate,
+                                            check_reading, chip, choose_trim, drifted, interval_kelvin, load_trim, pick,
+                                            recalibrate, span, span_summary)
 from lualoopcells.model.design import CALIBRATION_ERROR, CEILING, FULL_SCALE, band_top
 from lualoopcells.model.filters import estimate
 from lualoopcells.model.measures import fitted_sqnr_db
 from lualoopcells.model.ntf import ModelError
 from lualoopcells.model.simulate import convert, held_sine
+from lualoopcells.sizing.passives import MIM_AREA, mim_capacitance
 
 SPREAD = (0.8, 1.25)
 
@@ -37,6 +40,58 @@ def test_drift_against_hand_values():
     assert drifted(1.0, 1.0) == pytest.approx(1.0025063, abs=1e-7)
     # 0.1% up needs (1 - 1/1.001) / 0.0025 = 0.3996 K, 0.1% down 0.4004 K
     assert interval_kelvin(0.001) == pytest.approx(0.39960, abs=1e-5)
+
+
+
+# MIM CORNER BEYOND THE SPAN
+FLOOR = 0.930       # the model note's floor, from gain_floor
+
+
+def kit_mim(corner):
+    """ca (F/um2) and dw (um) of cap_mim_m3_1 in the kit's cap corner file, at corner_factor 1."""
+    path = kit_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
+    text = path.read_text()
+
+    def value(name):
+        found = re.findall(rf"^\.param {name} = \{{([-+.e\d]+)\+corner_factor\*([-+.e\d]+)\}}", text, re.M)
+        assert len(found) == 1, f"{path} sets {name} {len(found)} times, not once"
+        return float(found[0][0]) + float(found[0][1])
+    return value("sw_cap_mim_ca"), value("sw_cap_mim_dw") * 1e6
+
+
+def unit_factor(corner):
+    """A 10 x 10 um unit at the cap corner against typical, by the kit's ca (w + dw)(l + dw)."""
+    ca, dw = kit_mim(corner)
+    return ca * (10 + dw) ** 2 / mim_capacitance(10.0, 10.0)
+
+
+def test_mim_unit_moves_past_the_area_term_at_the_cap_corners():
+    assert kit_mim("high")[0] / MIM_AREA == pytest.approx(1.115) and kit_mim("low")[0] / MIM_AREA == pytest.approx(0.89)
+    assert unit_factor("nom") == pytest.approx(1.0, abs=1e-12)
+    # 2.23 (10.245)^2 / (2 (10.15)^2) and 1.78 (10.055)^2 / (2 (10.15)^2)
+    assert unit_factor("high") == pytest.approx(1.13597, abs=1e-5)
+    assert unit_factor("low") == pytest.approx(0.87342, abs=1e-5)
+
+
+def test_die_with_r_and_cd_high_when_cold_fails_the_calibration(trim):
+    g = 1 / ((1 + R_PROCESS) * unit_factor("high") * R_TEMPERATURE[1])
+    low = span()[0]
+    assert 1 / g == pytest.approx(1.528, abs=5e-4) and g < low
+    assert pick(trim, g) == 0
+    assert g / trim.factor(0) == pytest.approx(0.925, abs=5e-4) and g / trim.factor(0) < FLOOR
+    power_on = trim.factor(trim.power_on)
+    assert g / power_on == pytest.approx(0.376, abs=5e-4) and low / power_on == pytest.approx(0.385, abs=5e-4)
+    assert 1 - g / low == pytest.approx(0.023, abs=5e-4)
+    with pytest.raises(CalibrationError, match=f"reading 0.375979 at code {trim.power_on} lies outside 0.3771 to"):
+        calibrate(exact_reader(g, trim), trim)
+
+
+def test_die_with_r_and_cd_low_when_hot_calibrates_at_the_longest_tap(trim):
+    g = 1 / ((1 - R_PROCESS) * unit_factor("low") * R_TEMPERATURE[0])
+    assert g > span()[1]
+    assert g / trim.factor(trim.power_on) == pytest.approx(0.992, abs=5e-4)
+    result = calibrate(exact_reader(g, trim), trim)
+    assert result.code == trim.power_on and result.gain == pytest.approx(g / trim.factor(trim.power_on))
 
 
 # TRIM RECORD

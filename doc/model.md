@@ -189,16 +189,30 @@ study, and tests hold the failures that they show (`test_untrimmed_loop_runs_awa
 The SCR DAC delivers Cd Vref a period and the input vin Ts / R1, so the full scale follows R1 Cd.
 Over process (R +/-15%, Cd +/-11%) and the resistor's temperature (0.78 of its 25 C value at 125 C,
 1.17 at -40 C) R1 Cd spans 0.590 to 1.494 of nominal, so g = Ts / (R1 Cd) runs from 0.6696 to
-1.6947. We trim R1, R2 and R3 with one code. R1 is a string of res_xhigh_po with one tap for each
-code at R1 step^(code - nominal), code 0 the shortest, and each tap has its own nfet_01v8 switch
-to `sum`. What the trim leaves is k_r = Ts / (R1 Cd) near 1. The input gain then moves as k_r,
-c2 and c3 follow R, and the DAC path's gain a1 c1 = Cd / C1 stays, so the chip's loop is the
-fixed-DAC loop at k_r. Its own cancellation filter is the nominal one with gain k_r and the residue
-weighted by k_r squared, and `estimate` takes both.
+1.6947. The span takes Cd within +/-11% of nominal, the area term of the kit's MiM corner alone
+(+11.5% and -11% in its cap corner files). The corner also moves the plates' edge, so a 10 x 10 um
+unit, from which the component table draws Cd, moves further: the kit's expression
+ca (w + dw)(l + dw), with the corner's ca and dw, reads C1's units at 1.136 of typical at cap high
+and 0.873 at cap low. A die with R and Cd high at -40 C then lies outside the span, at R1 Cd of
+1.528 of nominal. No code reaches the band there, because the shortest tap leaves k_r at 0.925,
+under the 0.930 floor, and the power-on reading at code 13 is 0.376, 2.3% under the span's 0.385
+there and outside the 2% window, which fails the calibration. With R and Cd low at 125 C the
+longest tap leaves k_r at 0.992, inside the band and the window. These figures are held by
+`test_mim_unit_moves_past_the_area_term_at_the_cap_corners`,
+`test_die_with_r_and_cd_high_when_cold_fails_the_calibration` and
+`test_die_with_r_and_cd_low_when_hot_calibrates_at_the_longest_tap`.
 
-`.venv/bin/python -m lualoopcells.model.calibration` prints every figure of this section in about 20 s, and
-`--write` writes the trim that it chooses to lualoopcells/sizing/trim.json, from which the
-integrator's schematic is drawn. `test_record_is_the_model_choice` holds the record to the choice.
+We trim R1, R2 and R3 with one code. R1 is a string of res_xhigh_po with one tap for each code at R1
+step^(code - nominal), code 0 the shortest, and each tap has its own nfet_01v8 switch to `sum`. What
+the trim leaves is k_r = Ts / (R1 Cd) near 1. The input gain then moves as k_r, c2 and c3 follow R,
+and the DAC path's gain a1 c1 = Cd / C1 stays, so the chip's loop is the fixed-DAC loop at k_r. Its
+own cancellation filter is the nominal one with gain k_r and the residue weighted by k_r squared,
+and `estimate` takes both.
+
+`.venv/bin/python -m lualoopcells.model.calibration` prints the figures of the span, the calibration, the
+choices, the headroom and the run over the span in about 20 s, and `--write` writes the trim that it
+chooses to lualoopcells/sizing/trim.json, from which the integrator's schematic is drawn.
+`test_record_is_the_model_choice` holds the record to the choice.
 
 #### Calibration
 
@@ -306,6 +320,8 @@ conversions, beside the untrimmed x3 in steps of 0.005.
   drawn low moves every g up, and the longest tap, 1.7401, reaches 1.6947 / 0.974. Cd must
   therefore be drawn from 2.6% under to 1.7% over 1.5625 pF.
   Eight units of 10 x 10 um (1.648 pF, +5.5%, the component table) would not do.
+  The span holds only for a Cd whose corner spread stays within +/-11%, and 10 x 10 um units
+  spread from 0.873 to 1.136 of typical.
 - The trim does not touch a1 c1 = Cd / C1, a ratio of drawn MiM capacitors. With C1 of 16 units
   (3.297 pF) and Cd at 1.5625 pF it is 0.474 against the model's 0.481, and the input path follows
   it at the nominal code. This is left to the modulator's own sizing.
