@@ -1,10 +1,10 @@
 import json
 import math
-import re
 
 import numpy as np
 import pytest
 
+from lualoopcells import spice
 from lualoopcells.model import calibration
 from lualoopcells.kit import kit_root
 from lualoopcells.model.calibration import (R_PROCESS, R_TEMPERATURE, CalibrationError, SpanPoint, Trim, calibrate,
@@ -15,6 +15,7 @@ from lualoopcells.model.filters import estimate
 from lualoopcells.model.measures import fitted_sqnr_db
 from lualoopcells.model.ntf import ModelError
 from lualoopcells.model.simulate import convert, held_sine
+from lualoopcells.sizing.opamp.cards import corner_mim
 from lualoopcells.sizing.passives import MIM_AREA, mim_capacitance
 
 SPREAD = (0.8, 1.25)
@@ -47,26 +48,19 @@ def test_drift_against_hand_values():
 FLOOR = 0.930       # the model note's floor, from gain_floor
 
 
-def kit_mim(corner):
-    """ca (F/um2) and dw (um) of cap_mim_m3_1 in the kit's cap corner file, at corner_factor 1."""
-    path = kit_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
-    text = path.read_text()
-
-    def value(name):
-        found = re.findall(rf"^\.param {name} = \{{([-+.e\d]+)\+corner_factor\*([-+.e\d]+)\}}", text, re.M)
-        assert len(found) == 1, f"{path} sets {name} {len(found)} times, not once"
-        return float(found[0][0]) + float(found[0][1])
-    return value("sw_cap_mim_ca"), value("sw_cap_mim_dw") * 1e6
+def corner_mim_of(cap):
+    """The kit's cap_mim_m3_1 terms at a cap corner."""
+    return corner_mim(spice.corner_models("tt", "nom", cap, kit_root()))
 
 
-def unit_factor(corner):
-    """A 10 x 10 um unit at the cap corner against typical, by the kit's ca (w + dw)(l + dw)."""
-    ca, dw = kit_mim(corner)
-    return ca * (10 + dw) ** 2 / mim_capacitance(10.0, 10.0)
+def unit_factor(cap):
+    """A 10 x 10 um unit at a cap corner against typical."""
+    return corner_mim_of(cap).capacitance(10.0, 10.0) / mim_capacitance(10.0, 10.0)
 
 
 def test_mim_unit_moves_past_the_area_term_at_the_cap_corners():
-    assert kit_mim("high")[0] / MIM_AREA == pytest.approx(1.115) and kit_mim("low")[0] / MIM_AREA == pytest.approx(0.89)
+    assert corner_mim_of("high").area / MIM_AREA == pytest.approx(1.115)
+    assert corner_mim_of("low").area / MIM_AREA == pytest.approx(0.89)
     assert unit_factor("nom") == pytest.approx(1.0, abs=1e-12)
     # 2.23 (10.245)^2 / (2 (10.15)^2) and 1.78 (10.055)^2 / (2 (10.15)^2)
     assert unit_factor("high") == pytest.approx(1.13597, abs=1e-5)

@@ -16,11 +16,11 @@ def check(record):
     return record["model"], w, l, fingers
 
 
-def device(record):
-    _, w, l, fingers = check(record)
-    return Device("M1", "d", "g", "s", "b", w, l, fingers)
-
-
 def parts(record):
     """What the cell's template takes: the device and its model."""
-    return {"device": device(record), "model": check(record)[0]}
+    model, w, l, fingers = check(record)
+    return {"device": Device("M1", "d", "g", "s", "b", w, l, fingers), "model": model}
+
+
+def device(record):
+    return parts(record)["device"]
